@@ -1,0 +1,25 @@
+.subckt olpf_analog VIN VOUT CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
+
+* INPUT RESISTOR
+* R = 447 kOhm in four res_high_po segments of 0.35 um width.
+xra VIN r_1 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
+xrb r_1 r_2 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
+xrc r_2 r_3 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
+xrd r_3 N1 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
+
+* ACTIVE INDUCTOR
+xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core
+
+* SHUNT CAPACITOR BANK
+* The trim takes out the parasitic at VOUT, the 1 pF load included.
+xcs VOUT VSS VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.1
+
+* BIAS AND MID-RAIL
+xbias VDD VSS NB PB olpf_bias
+xvmid VMID VMID VDD VSS NB olpf_vmid
+
+* WIRE LOAD ESTIMATES
+xwvin VIN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwvmid VMID VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+.ends

@@ -1,0 +1,30 @@
+.subckt olpf_core N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB
+
+* CURRENT CONVEYOR
+xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
+
+* R1
+* Four equal segments of res_high_po, 0.35 um wide. R1 + r_x sets R1eff = 1.0 MOhm.
+xr1a X r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=185
+xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=185
+xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=185
+xr1d r1_3 VOUT VSS sky130_fd_pr__res_high_po_0p35 l=185
+
+* TRANSCONDUCTOR
+xota VC VMID VOUT N1 VDD VSS NB olpf_ota
+
+* INDUCTOR CAPACITOR BANK
+* Returned to VMID so that the OTA sees only the capacitor voltage. The trim takes out the parasitic at VC.
+xcl VC VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=0.35
+
+* WIRE LOAD ESTIMATES
+* About 20 fF to VSS on each signal net, and the budgeted 20 fF from VDD into N1, VC and VOUT.
+xwn1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwx X VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwvc VC VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xwvout VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xkn1 VDD N1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xkvc VDD VC sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xkvout VDD VOUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+.ends

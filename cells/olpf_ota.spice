@@ -1,0 +1,55 @@
+.subckt olpf_ota INP INN OUTP OUTN VDD VSS NB
+
+* TAIL
+XT1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NB unit
+XT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NB unit
+
+* INPUT PAIR
+* Each side is one multiplier core unit of olpf_bias at Ib, same device type and body tie, so the
+* slope factor cancels and Gm = ln(4)/Rb. Its drain transcapacitance alone costs about 9 ns.
+XI1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
+XI2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
+
+* PMOS LOAD AND COPIES, SIDE A
+* Low-voltage cascode mirrors hold every main device at the same VSD, so the copies track the
+* load at any output voltage. The main devices are small and strongly inverted because their
+* gates set the slowest pole. Copy mismatch was traded for that pole.
+XPA SA DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three gates on DA stay near 30 fF
+XPCA DA VCP SA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion, low VSG
+XPA1 SA1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 copy of XPA to OUTP
+XPCA1 OUTP VCP SA1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
+XPA2 SA2 DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 copy of XPA to mirror A
+XPCA2 GA VCP SA2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
+
+* PMOS LOAD AND COPIES, SIDE B
+XPB SB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XPA
+XPCB DB VCP SB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
+XPB1 SB1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 copy of XPB to OUTN
+XPCB1 OUTN VCP SB1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
+XPB2 SB2 DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 copy of XPB to mirror B
+XPCB2 GB VCP SB2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
+
+* NMOS MIRROR A TO OUTN
+XNCA GA VCN TA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion, low VGS
+XNA TA GA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; moderate inversion, half weight in the delay
+XNCA1 OUTN VCN TA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XNCA
+XNA1 TA1 GA VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 1:1 copy of XNA to OUTN
+
+* NMOS MIRROR B TO OUTP
+XNCB GB VCN TB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XNCA
+XNB TB GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; as XNA
+XNCB1 OUTP VCN TB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XNCA
+XNB1 TB1 GB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 1:1 copy of XNB to OUTP
+
+* CASCODE BIAS
+* Both branches run near Ib/4 from a long NB device. The stacked long diodes sit about 0.25 V
+* beyond a cascode gate, which becomes the VDS of the mirror devices.
+XBN1 VCP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter of the NB unit
+XBP1 VCP VCP BP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, sets VCP
+XBP2 BP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stacked to double the length
+XBP3 VCN VCP BP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copies the VCP branch current
+XBP4 BP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stacked as XBP2
+XBN2 VCN VCN BN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, sets VCN
+XBN3 BN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stacked to double the length
+
+.ends olpf_ota

@@ -1,0 +1,72 @@
+.subckt olpf_vmid VMID VFB VDD VSS NB
+
+* DIVIDER
+* Each half is sixteen 225 um segments of 0.35 um poly, 3.6 MOhm, so the divider draws
+* 0.25 uA and its Thevenin resistance of 1.8 MOhm is the R of the supply filter.
+XRU1 VDD upper1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225 ; 225 kOhm segment
+XRU2 upper1 upper2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU3 upper2 upper3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU4 upper3 upper4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU5 upper4 upper5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU6 upper5 upper6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU7 upper6 upper7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU8 upper7 upper8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU9 upper8 upper9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU10 upper9 upper10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU11 upper10 upper11 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU12 upper11 upper12 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU13 upper12 upper13 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU14 upper13 upper14 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU15 upper14 upper15 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRU16 upper15 tap VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL1 tap lower1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL2 lower1 lower2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL3 lower2 lower3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL4 lower3 lower4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL5 lower4 lower5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL6 lower5 lower6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL7 lower6 lower7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL8 lower7 lower8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL9 lower8 lower9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL10 lower9 lower10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL11 lower10 lower11 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL12 lower11 lower12 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL13 lower12 lower13 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL14 lower13 lower14 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL15 lower14 lower15 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+XRL16 lower15 VSS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=225
+
+* SUPPLY FILTER
+* Sixteen MIMs give 28.8 pF, a 3.1 kHz pole at tt and about 4 kHz at fast.
+XCF1 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 ; largest drawable MIM
+XCF2 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF3 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF4 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF5 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF6 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF7 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF8 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF9 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF10 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF11 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF12 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF13 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF14 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF15 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XCF16 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+
+* INPUT PAIR
+XMA mirror tap tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; bias core unit, weak inversion leaves the tail 0.2 V at slow
+XMB VMID VFB tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* LOAD MIRROR
+XPA mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short L puts the mirror pole well above the loop crossover
+XPB VMID mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TAIL
+XT1 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NB unit, four give 4 Ib
+XT2 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4 tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had no part in it and worked concrete
+cases by hand. A third case was found here, by simulation, while the first circuits were joined. Each
+case is kept below with its severity, the fix, and the test or run that covers it. A row of the
+configuration is named as ``signoff/olpf.toml`` row, an own test by its ``make test`` name.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - CCII out of headroom at slow, 1.62 V, -40 C with Y near 1.01 V, because regular-Vt followers and a
+       diode stacked on X leave no VDS.
+     - serious
+     - Input DC narrowed to VDD/2 +/- 50 mV. The translinear loop uses nfet_01v8_lvt and pfet_01v8_lvt
+       in weak inversion.
+     - Row ``ccii_headroom`` (least VDS - 4 UT over Y = VDD/2 +/- 0.1 V, at least 100 mV at every
+       corner). Rows ``peaking`` and ``dc_tracking`` at vin_ofs = +/-50 mV.
+   * - 2
+     - Regular-Vt bank switches below threshold near mid-rail at slow, so a group takes tens of us
+       to charge.
+     - serious
+     - lvt transmission gates scaled with group size.
+     - Row ``bank_switch_rc`` (Ron C at most 0.5 us, TOP from 0.6 to 1.1 V) and row ``bank_leakage``
+       (at most 1 nA at fast, 85 C).
+   * - 3
+     - A bias guard with a +/-20% window fails a healthy bias at slow and fast.
+     - serious
+     - Every bench that starts from an operating point compares Ib with 0.42 uA x T / 300 K and
+       prints an ERROR line below half of it, which voids the run.
+     - response, psr, offset, supply, settle, vmid_loop and the block benches at every corner.
+       startup also fails if the start-up device carries over 1% of Ib at the end.
+   * - 4
+     - Supply rejection at 100 kHz does not close at fast, code 0: VMID ripple, the Y-input well and
+       drift currents add to -39.7 dB.
+     - serious
+     - Divider pole at or below 5 kHz, Y-input pfet well tied to its source, 20 fF from VDD into N1,
+       VC and VOUT carried in the schematic as an estimate.
+     - Rows ``psr_100k`` and ``vmid_rejection`` at every corner, on the schematic core until the core
+       is drawn (see second review, case 1).
+   * - 5
+     - Code 0 lands 11% low when the node parasitics add to the bank.
+     - serious
+     - The fixed unit of each bank gives up its node's parasitic through ``trim_pf``.
+     - Row ``corner_accuracy`` at tt and ``tuning_ratio`` at every corner.
+   * - 6
+     - Matching the Z+ copy needs large mirrors, whose poles raise Q at code 0.
+     - serious
+     - Folded X stage with fast mirrors. The budget itself was too loose, see case 3 below.
+     - ``ccii_dc`` prints the Z+ phase at 50 kHz. Rows ``peaking`` and ``inductor_stability`` at
+       every corner. ``model_corner`` is not built yet.
+   * - 7
+     - OTA output and Z- errors reach VOUT - VIN through R.
+     - serious
+     - Cascoded OTA outputs and Z copies.
+     - Row ``ota_output_error`` (at most 3 nA at vin_ofs = +/-50 mV), ``ccii_dc`` quiescent currents,
+       and row ``dc_tracking``.
+   * - 8
+     - A skewed code bus can read 0 or 7 for one period and close HOLD of a connected group.
+     - serious
+     - Two-flop synchronizer, a code is taken after two equal samples and latched, reset release
+       synchronized.
+     - Own test ``olpf_ctrl_reset`` (a one-sample code is never applied, CONN and HOLD never high
+       together, reset released at ten phases). The self-checking logic bench is not built yet.
+   * - 9
+     - An unstable pole pair passes the peaking row.
+     - serious
+     - The phase at each code's corner must lie between -135 and -45 deg.
+     - Row ``inductor_stability``. It caught the first CCII, whose code 0 read +161 deg at tt.
+   * - 10
+     - A code change steps VOUT by (VOUT - VMID) dC / C.
+     - minor
+     - Input DC range narrowed, which bounds the step at 45 mV.
+     - The settle bench changes code 1 to 2 under the filter. The 0 to 7 and 7 to 0 variant is not
+       built yet.
+   * - 11
+     - A static code with no clock leaves k = 1.
+     - minor
+     - READY output. CLK must give five edges after a reset or a code change.
+     - Own test ``olpf_ctrl_reset`` counts the edges to READY. The settle variant with CLK stopped
+       after three edges is not built yet.
+   * - 12
+     - DC error grows at the ends of the input range.
+     - minor
+     - As case 7.
+     - Row ``dc_tracking`` at vin_ofs = +/-50 mV.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Tuning ratio and supply rejection bind on the extracted core, but the benches see the schematic
+       core, so layout coupling into VC would go unseen.
+     - serious
+     - Not built yet. Once the core is drawn, the response and psr benches must simulate the netlist
+       extracted in the same run and fail when it is missing.
+     - Pending key ``drawn_core``. Until then these rows are judged on the schematic core, which
+       carries 20 fF from VDD into N1, VC and VOUT.
+   * - 2
+     - CONN and HOLD reversed between the logic and the banks, so code 1 gives k = 5, and no row joins
+       the logic to the corner.
+     - serious
+     - The settle bench loads codes 1 and 2 through olpf_ctrl and times a 10 mV step after each. The
+       50% times must stand in the ratio 3/2.
+     - Row ``code_through_logic`` and the planted fault ``reversed_code_bus``, which reads 59% against
+       the 15% limit.
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 3
+     - The plan allowed 0.95 us of loop delay (Q = 0.85). Near Q = 0.707 the -3 dB corner moves about
+       1.3% per 1% of Q, so that delay puts code 0 about 20% high against the 10% corner row.
+     - serious
+     - The Z+ path and the OTA are held near 0.1 to 0.15 us together at tt.
+     - Row ``corner_accuracy`` at tt. ``ota_dc`` and ``ccii_dc`` print each block's delay.

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Installs what the project uses on a fresh machine of this kind, and fails if a tool cannot be had.
+set -euo pipefail
+
+# DEBIAN PACKAGES
+if command -v apt-get >/dev/null; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -qq
+  apt-get install -y -qq make coreutils >/dev/null
+fi
+
+# TOOLS THAT COME WITH THE MACHINE
+# ngspice with d_cosim and Icarus Verilog with libvvp are built for this machine, and signoff is its
+# sign-off command. None has a package, so their absence stops the set-up here.
+missing=0
+for tool in ngspice iverilog vvp signoff; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not installed" >&2
+    missing=1
+  fi
+done
+for library in ivlng.so ivlng.vpi; do
+  if ! ls /usr/local/lib/ngspice/"$library" >/dev/null 2>&1; then
+    echo "setup: ngspice's $library for d_cosim is not installed" >&2
+    missing=1
+  fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+  echo "setup: PDK_ROOT does not hold sky130A" >&2
+  missing=1
+fi
+exit $missing

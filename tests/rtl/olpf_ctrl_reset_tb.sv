@@ -1,0 +1,109 @@
+// Reset test of olpf_ctrl: no unknown output after reset, safe switch states, READY within five edges.
+`timescale 1ns / 1ps
+
+module olpf_ctrl_reset_tb;
+
+  logic       clk = 1'b0;
+  logic       rst_n;                     // unknown until the first assertion, as at power-up
+  logic [2:0] code = 3'd0;
+  logic [2:0] conn, hold;
+  logic       ready;
+  integer     failures = 0;
+  integer     edges;
+
+  olpf_ctrl dut (.CLK(clk), .RST_N(rst_n), .CODE(code), .CONN(conn), .HOLD(hold), .READY(ready));
+
+  // CHECKS ON EVERY CHANGE
+  // Unknowns are caught only once reset has been asserted, which is from time zero here.
+  always @(conn or hold or ready) begin
+    if ($time > 1 && ((^{conn, hold, ready}) === 1'bx)) begin
+      $display("FAIL %0t: unknown output conn=%b hold=%b ready=%b", $time, conn, hold, ready);
+      failures = failures + 1;
+    end
+    if ((conn & hold) !== 3'b000) begin
+      $display("FAIL %0t: CONN and HOLD both high, conn=%b hold=%b", $time, conn, hold);
+      failures = failures + 1;
+    end
+  end
+
+  task automatic tick;
+    #50 clk = 1'b1;
+    #50 clk = 1'b0;
+  endtask
+
+  task automatic expect_state(input [2:0] want_code, input want_ready, input string what);
+    if (conn !== want_code || hold !== ~want_code || ready !== want_ready) begin
+      $display("FAIL %0t: %s: conn=%b hold=%b ready=%b, want code %0d ready %b", $time, what, conn, hold, ready, want_code, want_ready);
+      failures = failures + 1;
+    end
+  endtask
+
+  // Count the edges after a change until the code is applied with READY, and fail past five.
+  // READY still shows the old code for the edges that the synchronizer takes.
+  task automatic wait_ready(input [2:0] want_code, input string what);
+    edges = 0;
+    while (!(ready && conn === want_code) && edges < 10) begin
+      tick;
+      edges = edges + 1;
+    end
+    if (edges > 5) begin
+      $display("FAIL %0t: %s: READY after %0d edges", $time, what, edges);
+      failures = failures + 1;
+    end
+    expect_state(want_code, 1'b1, what);
+  endtask
+
+  integer phase;
+
+  initial begin
+    // RESET WITH NO CLOCK
+    #1 rst_n = 1'b0;
+    #1;
+    expect_state(3'd0, 1'b0, "in reset before any clock");
+
+    // RELEASE AND FIRST CODE
+    code = 3'd5;
+    #20 rst_n = 1'b1;
+    wait_ready(3'd5, "first code after reset");
+
+    // CODE CHANGES
+    code = 3'd2;
+    wait_ready(3'd2, "code 5 to 2");
+    code = 3'd7;
+    wait_ready(3'd7, "code 2 to 7");
+    code = 3'd0;
+    wait_ready(3'd0, "code 7 to 0");
+
+    // SKEWED CODE BUS
+    // Code 3 to 4 with bit 2 one period early reads 7 for one sample, which must never be applied.
+    code = 3'd3;
+    wait_ready(3'd3, "code 3 before the skewed change");
+    #20 code = 3'd7;
+    tick;
+    code = 3'd4;
+    repeat (8) begin
+      tick;
+      if (conn === 3'd7) begin
+        $display("FAIL %0t: the one-sample code 7 was applied", $time);
+        failures = failures + 1;
+      end
+    end
+    expect_state(3'd4, 1'b1, "skewed change 3 to 4");
+
+    // RESET ASSERTED AND RELEASED AT EVERY PHASE OF THE CLOCK
+    for (phase = 0; phase < 100; phase = phase + 10) begin
+      code = 3'd3;
+      wait_ready(3'd3, "code 3 before reset");
+      #(phase) rst_n = 1'b0;
+      #1 expect_state(3'd0, 1'b0, "asynchronous reset");
+      #(100 - phase) rst_n = 1'b1;
+      code = 3'd6;
+      wait_ready(3'd6, "code 6 after reset release");
+    end
+
+    if (failures == 0) $display("olpf_ctrl reset test: 1 passed, 0 failed");
+    else $display("olpf_ctrl reset test: 0 passed, 1 failed (%0d failures)", failures);
+    $finish;
+  end
+
+endmodule
