@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/olpf_ctrl.sv
 VVP := build/rtl/olpf_ctrl.vvp
 
-.PHONY: all setup build sim response signoff test clean
+.PHONY: all setup build sim response datasheet crossings signoff test clean
 
 all: build
 
@@ -26,7 +26,28 @@ sim: build
 	signoff sim signoff/olpf.toml $(BENCH) --corner $(CORNER)
 
 response: build
-	signoff sim signoff/olpf.toml response --corner tt
+	signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
+
+# DATASHEET PLOT
+# The response bench writes its curves beside its log, and the plot names the run that made them.
+RESPONSE_RUN := build/signoff/olpf.sim.response/spec/response/tt_vin_ofs_0.0
+
+datasheet: response
+	python3 scripts/plot_response.py $(RESPONSE_RUN)/response.dat doc/plots/response_tt.png \
+	  --title "signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 (schematic)"
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI.
+CROSSING_BENCHES := startup ccii_dc ccii_headroom ota_dc bank_ron vmid_loop response
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_fast_passives fast_slow_passives typical_hot_high_supply
+
+crossings: build
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1; \
+	done; done
 
 # WHOLE SIGN-OFF
 # Each configuration is run whole. The last line of each run is its verdict.

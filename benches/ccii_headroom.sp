@@ -13,10 +13,10 @@ xk kelvin 0 olpf_kelvin
 * DEVICE UNDER TEST
 * R1 returns to Y itself, so X sits at the DC of Y over the whole sweep.
 vy y 0 dc {vdd/2+vin_ofs}
-xr1a x r1_1 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr1b r1_1 r1_2 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr1c r1_2 r1_3 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr1d r1_3 y 0 sky130_fd_pr__res_high_po_0p35 l=185
+xr1a x r1_1 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1b r1_1 r1_2 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1c r1_2 r1_3 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1d r1_3 y 0 sky130_fd_pr__res_high_po_0p35 l=188.5
 vzp zp 0 dc {vdd/2}
 vzn zn 0 dc {vdd/2}
 ix 0 x dc 0 ac 1
@@ -25,10 +25,10 @@ xdut y x zp zn vdd 0 nb pb olpf_ccii
 * R1 REPLICA
 vra ra 0 dc {vdd/2+0.1}
 vrb rb 0 dc {vdd/2}
-xr2a ra r2_1 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr2b r2_1 r2_2 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr2c r2_2 r2_3 0 sky130_fd_pr__res_high_po_0p35 l=185
-xr2d r2_3 rb 0 sky130_fd_pr__res_high_po_0p35 l=185
+xr2a ra r2_1 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr2b r2_1 r2_2 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr2c r2_2 r2_3 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr2d r2_3 rb 0 sky130_fd_pr__res_high_po_0p35 l=188.5
 
 .control
 op
@@ -57,7 +57,9 @@ print rx_kohm
 * stack counts as one device from its top drain to its bottom source.
 dc vy 0.6 1.05 0.005
 let yd = v(y)
-let srefa = abs(0 - v(xdut.pbias))
+let srefa = abs(0 - v(xdut.refd))
+let srefc = abs(v(xdut.pbias) - v(xdut.refd))
+let srcsa = abs(v(vdd) - v(xdut.rcas))
 let spdc = abs(v(xdut.pbias) - v(xdut.pdrain))
 let spd1a = abs(v(vdd) - v(xdut.pdrain))
 let sns1a = abs(v(vdd) - v(xdut.nfeed))
@@ -78,6 +80,8 @@ let smn = abs(v(x) - v(xdut.foldn))
 let smp = abs(v(x) - v(xdut.foldp))
 let sbp1a = abs(v(vdd) - v(xdut.foldn))
 let sfn = abs(v(xdut.dn) - v(xdut.foldn))
+let sfngs1a = abs(v(vdd) - v(xdut.ngate))
+let sfngka = abs(0 - v(xdut.fngate))
 let sbn1a = abs(0 - v(xdut.foldp))
 let sfp = abs(v(xdut.dp) - v(xdut.foldp))
 let sfgsa = abs(v(vdd) - v(xdut.fgate))
@@ -102,13 +106,13 @@ let su2 = abs(0 - v(xdut.cn4))
 let sznnc = abs(v(zn) - v(xdut.cn5))
 let sznn = abs(0 - v(xdut.cn5))
 let worst = srefa
-foreach s spdc spd1a sns1a snsc sndc snd1a scbsa scbka ssb1a snya snk
+foreach s srefc srcsa spdc spd1a sns1a snsc sndc snd1a scbsa scbka ssb1a snya snk
   let worst = worst * (worst le $s) + $s * (worst gt $s)
 end
 foreach s ssn1a ssp1a spya spka ssa1a smn smp sbp1a sfn sbn1a sfp
   let worst = worst * (worst le $s) + $s * (worst gt $s)
 end
-foreach s sfgsa sm1c sm1 szpnc szpn stnc stn sm2c sm2 szppc szpp
+foreach s sfngs1a sfngka sfgsa sm1c sm1 szpnc szpn stnc stn sm2c sm2 szppc szpp
   let worst = worst * (worst le $s) + $s * (worst gt $s)
 end
 foreach s stpc stp su1c su1 sznpc sznp su2c su2 sznnc sznn

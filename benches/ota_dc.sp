@@ -89,5 +89,15 @@ alter voutn acmag=1
 ac lin 1 10e3 10e3
 let coutn_ff = -imag(i(voutn))/(2*pi*10e3)*1e15
 print coutn_ff
+
+* SUPPLY COUPLING
+* VDD alone is driven at 100 kHz. INP sits on a high-impedance node in the filter, so its
+* current is read as a capacitance from VDD, and the output currents per volt of VDD beside it.
+alter voutn acmag=0
+alter vdd acmag=1
+ac lin 1 100e3 100e3
+let cinp_vdd_ff = imag(i(vinp))/(2*pi*100e3)*1e15
+let iout_vdd_na = max(abs(i(voutp)), abs(i(voutn)))*1e9
+print cinp_vdd_ff iout_vdd_na
 .endc
 .end

@@ -49,6 +49,11 @@ end
 
 ac dec 100 100 10meg
 
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat vdb(vout0) vdb(vout1) vdb(vout2) vdb(vout3) vdb(vout4) vdb(vout5) vdb(vout6) vdb(vout7)
+
 * CORNER, PEAKING AND PHASE PER CODE
 foreach k 0 1 2 3 4 5 6 7
   meas ac gain_dc$k find vdb(vout$k) at=100

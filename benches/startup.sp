@@ -19,7 +19,7 @@ xcopy_fast copy_fast nb_fast 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 xcopy_slow copy_slow nb_slow 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save supply_fast supply_slow nb_fast pb_fast nb_slow pb_slow i(vfast_copy) i(vslow_copy) @m.xfast.xst.msky130_fd_pr__nfet_01v8[id] @m.xslow.xst.msky130_fd_pr__nfet_01v8[id] i(vfast_bias) i(vslow_bias)
+save supply_fast supply_slow nb_fast pb_fast nb_slow pb_slow i(vfast_copy) i(vslow_copy) @m.xfast.xst.msky130_fd_pr__nfet_01v8[id] @m.xslow.xst.msky130_fd_pr__nfet_01v8[id] @m.xfast.xsn.msky130_fd_pr__nfet_01v8[id] @m.xslow.xsn.msky130_fd_pr__nfet_01v8[id] i(vfast_bias) i(vslow_bias)
 tran 0.1u 1.5m 0 1u
 let t90_fast = 10u + 0.9*1u
 let t90_slow = 10u + 0.9*1m
@@ -41,8 +41,8 @@ let settle = settle_fast
 if settle_slow > settle
   let settle = settle_slow
 end
-let start_fast = @m.xfast.xst.msky130_fd_pr__nfet_01v8[id][length(time)-1]
-let start_slow = @m.xslow.xst.msky130_fd_pr__nfet_01v8[id][length(time)-1]
+let start_fast = @m.xfast.xst.msky130_fd_pr__nfet_01v8[id][length(time)-1] + @m.xfast.xsn.msky130_fd_pr__nfet_01v8[id][length(time)-1]
+let start_slow = @m.xslow.xst.msky130_fd_pr__nfet_01v8[id][length(time)-1] + @m.xslow.xsn.msky130_fd_pr__nfet_01v8[id][length(time)-1]
 let idd_fast = i(vfast_bias)[length(time)-1]
 let idd_slow = i(vslow_bias)[length(time)-1]
 let ib_expected = 0.42e-6*($temp + 273.15)/300

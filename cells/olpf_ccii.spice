@@ -4,8 +4,18 @@
 * Every source and sink is a P or N unit at Ib/6 in moderate inversion, with its drain
 * held near the voltage its copies see, since a 0.5 V spread moved the unit current by
 * several percent. Units longer than the 20 um model limit are split in series.
-xrefa pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two NB units sink 2 Ib, so pbias slews in about 100 us at slow
-xrefb pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefc pbias rcas refd VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, keeps VDD off the reference
+xrefa refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two NB units sink 2 Ib, so pbias slews in about 100 us at slow
+xrefb refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The reference cascode takes its gate from PB, never from pbias, so the reference has no
+* loop to power up dead.
+xrcsa rcas PB rcs_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four PB units in series, about Ib/4
+xrcsb rcs_1 PB rcs_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcsc rcs_2 PB rcs_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcsd rcs_3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcda rcas rcas rcd_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long lvt diode, puts the NB units about 0.25 V off VSS
+xrcdb rcd_1 rcas rcd_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcdc rcd_2 rcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc pbias pcas pdrain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the diode drain where the sources sit
 xpd1a pdrain pbias pd1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twelve P units, 13/30 in two pieces, Ib/6 each at IC near 1.5
 xpd1b pd1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -154,11 +164,19 @@ xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=12
 * FOLDS
 * foldp tracks pgate so that xmp and xe2 see the same VSD. In weak inversion at the fast
 * corner VSG is under 4 UT and any VSD difference shows up as V_XY.
+* foldn tracks ngate through xfng in the same way. Held from pcas it followed VDD, and the
+* DIBL of xmn and the foldn capacitance then put the supply on X and Z+.
 xbp1a foldn pbias bp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units, Iq plus the fold current
 xbp1b bp1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xbp2a foldn pbias bp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xbp2b bp2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xfn dn pcas foldn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, low impedance at foldn
+xfn dn fngate foldn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, low impedance at foldn
+xfngs1a ngate pbias fngs1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into ngate for the xfng diode
+xfngs1b fngs1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xfng fngate fngate ngate VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as xfn, so foldn sits at ngate
+xfngka fngate nbias fngk_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N unit, returns the xfng current
+xfngkb fngk_1 nbias fngk_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfngkc fngk_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn1a foldp nbias bn1_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two N units
 xbn1b bn1_1 nbias bn1_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn1c bn1_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -183,11 +201,11 @@ xtn cn3 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 p
 
 * P MIRROR
 xm2c dp pcas cp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch
-xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; W/L 6.7 keeps dp high at slow, small for speed
+xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; W/L 6.7 keeps dp high at slow, area trades Z+ offset against the dp pole
 xzppc ZP pcas cp2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps ZP off the copy
-xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of xm2
+xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; copy of xm2
 xtpc tn pcas cp3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.75 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of xm2 into the turnaround
+xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; copy of xm2 into the turnaround
 
 * ZN TURNAROUNDS
 xu1c tp pcas cp4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch

@@ -5,10 +5,10 @@ xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
 
 * R1
 * Four equal segments of res_high_po, 0.35 um wide. R1 + r_x sets R1eff = 1.0 MOhm.
-xr1a X r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=185
-xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=185
-xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=185
-xr1d r1_3 VOUT VSS sky130_fd_pr__res_high_po_0p35 l=185
+xr1a X r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1d r1_3 VOUT VSS sky130_fd_pr__res_high_po_0p35 l=188.5
 
 * TRANSCONDUCTOR
 xota VC VMID VOUT N1 VDD VSS NB olpf_ota

@@ -7,8 +7,22 @@ XT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * INPUT PAIR
 * Each side is one multiplier core unit of olpf_bias at Ib, same device type and body tie, so the
 * slope factor cancels and Gm = ln(4)/Rb. Its drain transcapacitance alone costs about 9 ns.
-XI1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
-XI2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
+XI1 CA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
+XI2 CB INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; core unit
+
+* INPUT CASCODES
+* The pair drains sit below the PMOS diodes, which follow VDD, so the cascodes keep XI1's
+* gate-drain capacitance from coupling VDD into INP. VCAS rides an NB-unit diode above TAIL,
+* which holds the pair at about 0.12 V VDS at slow whatever the input common mode.
+XCA DA VCAS CA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, low VGS in a 0.23 V drain room
+XCB DB VCAS CB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XCA
+
+* CASCODE GATE
+* XT3 takes the diode's quarter current back out of TAIL, so each side of the pair stays at Ib.
+XBP5 BP5 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copies the VCP branch current
+XBP6 VCAS VCP BP5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stacked as XBP2
+XBN4 VCAS VCAS TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NB unit as diode, sets the pair VDS
+XT3 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter of the NB unit, as XBN1
 
 * PMOS LOAD AND COPIES, SIDE A
 * Low-voltage cascode mirrors hold every main device at the same VSD, so the copies track the

@@ -45,7 +45,9 @@ First review
        drift currents add to -39.7 dB.
      - serious
      - Divider pole at or below 5 kHz, Y-input pfet well tied to its source, 20 fF from VDD into N1,
-       VC and VOUT carried in the schematic as an estimate.
+       VC and VOUT carried in the schematic as an estimate. In simulation the bias current moved
+       25%/V and the OTA input pair coupled 12 fF from VDD into VC, so the bias multiplier and the
+       OTA input pair were cascoded, and the CCII fold and reference were tied off VDD.
      - Rows ``psr_100k`` and ``vmid_rejection`` at every corner, on the schematic core until the core
        is drawn (see second review, case 1).
    * - 5

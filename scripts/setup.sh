@@ -9,6 +9,10 @@ if command -v apt-get >/dev/null; then
   apt-get install -y -qq make coreutils >/dev/null
 fi
 
+# PYTHON PACKAGES
+# matplotlib draws the datasheet plot; the tests use only the standard library.
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+
 # TOOLS THAT COME WITH THE MACHINE
 # ngspice with d_cosim and Icarus Verilog with libvvp are built for this machine, and signoff is its
 # sign-off command. None has a package, so their absence stops the set-up here.

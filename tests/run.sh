@@ -26,5 +26,9 @@ else
   record olpf_ctrl_reset 1
 fi
 
+# PYTHON TESTS
+python3 -m unittest discover -s tests -p "test_*.py"
+record python_unittest "$?"
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

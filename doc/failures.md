@@ -25,6 +25,13 @@ Each entry is a failure met while building the olpf, with its cause and the fix.
 - **A source-degenerated multiplier leaves n in gm.** With every body at VSS the loop gives
   Ib = UT ln(K)/Rb, so gm = ln(K)/(n Rb), about 6.6 uS. Fix: Rb sits between the gates of M1 and M2,
   which gives Ib = n UT ln(4)/Rb and gm = ln(4)/Rb for a pair of core units.
+- **Bias current moved 25%/V with VDD.** The M2 drains sat on PB and followed VDD, and DIBL moved Ib,
+  so NB rippled at -31 dB at 100 kHz and the bias alone put -44 dB of supply ripple on VOUT (fast,
+  code 0). Cascoding only the PB units left 24%/V. Fix: an nfet cascode over M2 with its gate on NB,
+  self-biased pfet cascodes under the PB units, and a second start-up follower that lifts NB while
+  the loop is off. Ib now moves 0.4 to 1%/V and the bias path is at -65 dB.
+- **Rb trimmed against a DIBL-inflated current.** With the cascodes in, Ib fell to 0.34 uA and gm to
+  8.4 uS at tt. Fix: Rb shortened from 149 to 125 kOhm, which gives 0.41 uA and 10 uS.
 - **pfet L of 50 and 100 um have no model.** The kit's models stop at L = 20 um. Fix: stacks of
   L = 20 um devices.
 
@@ -42,6 +49,49 @@ Each entry is a failure met while building the olpf, with its cause and the fix.
 - **Z- gain of 1.2.** Uncascoded quarter-current copies ran at 1.1 to 1.4 V of VDS against 0.3 V on
   their diodes. Fix: cascoded copies in the second CCII.
 
+## CCII, folded
+
+- **X coupled onto ngate.** The Cgs of nfet_01v8_lvt in weak inversion (about 0.28 Cox) and 1.4 MOhm
+  at ngate coupled 26% of X onto ngate, and the n half lagged 10 deg. Fix: a small X-stage nfet and
+  four chain units on ngate.
+- **X-stage pfet well at X.** Its 0.6 pF gate-to-well capacitance pulled pgate and the p half lagged
+  12 deg. Fix: the well sits on a node that follows pgate.
+- **V_XY of -2.7 mV at fast.** The lvt pfet VSG falls to 75 to 95 mV there, under 4 UT, so the diodes
+  carried less than the saturated follower and X-stage pfet. Fix: cascodes put each follower's drain
+  where its matched diode sits.
+- **The CCII powered up dead at slow.** The pcas sink was fed from nbias, which needs pcas to be low,
+  so the whole-IP settle bench came up with pcas at VDD, pbias at VSS and VOUT 270 mV off. The
+  operating point had found the live state, and only the transient showed it. Fix: pcas is sunk by NB
+  units, which the bias cell's own start-up brings up.
+- **pbias slewed for 700 us at slow.** Ib/3 charged about 55 pF of P-unit gates. Fix: the reference
+  sinks 2 Ib into twelve P units, and pbias settles within 100 us.
+
+- **foldn followed VDD.** Its cascode gate came from pcas, so foldn moved 974 mV/V, and the DIBL of
+  the X-stage nfet and the foldn capacitance put the supply on X and Z+ (CCII share -44 dB at VOUT,
+  fast, code 0). Fix: foldn is held from ngate through a diode of the same density.
+- **Uncascoded pbias reference.** The output conductance of the NB reference units left pbias 3 mV/V
+  off VDD and moved every P unit about 5%/V. Fix: an lvt cascode biased from PB, never from pbias, so
+  no dead loop returns. The CCII share fell to -64 dB.
+- **First bias of that cascode too low.** A 0.42/4 diode left the NB units 56 mV of drain, in triode,
+  and every current fell (r_x 416 kOhm at slow). Fix: a 0.42/60 diode in three pieces, 0.22 to 0.37 V.
+
+## Offset across the inductor
+
+The offset row (sigma at most 2.5 mV) is missed after three attempts. A per-device sensitivity run at
+tt put almost all of the Z+ imbalance in the Z+ mirrors, and for a mirror node at a fixed pole the
+current sigma depends only on the device type and that pole. The Z+ delay must stay near 0.1 us for
+the code 0 corner, which sets the pole.
+
+| attempt | Z+ delay at tt | sigma(V_XY) | sigma(I_os+) | offset sigma (offset bench) |
+|---|---|---|---|---|
+| lvt mirrors stacked on the X stage | 1.4 us | 2.07 mV | 1.74 nA | 3.84 mV, but code 0 unstable |
+| folded X stage, regular-Vt mirrors | 0.10 us | 0.90 mV | 5.47 nA | 6.6 mV |
+| as above, Z+ pfet mirror twice the area | 0.11 us | 0.81 mV | 5.05 nA | 5.32 mV |
+
+Reaching 1.7 nA at this delay would need about 12 times the mirror area, which costs about 1 us.
+Options left for later work: a lower fold current (limited by the peak I_X), a slow precise Z+ path
+beside the fast one, or a trim, which the specification's row excludes (untrimmed).
+
 ## OTA and bank
 
 - **Cascode bias too weak.** Single long diodes at Ib gave the NMOS mirrors 0.08 V of VDS and 14 to
@@ -53,6 +103,13 @@ Each entry is a failure met while building the olpf, with its cause and the fix.
   with the real bias (ota_dc). Fix: PMOS 1/1.7 and NMOS 0.7/4 mirrors, 26 ns at tt and 34 ns at slow.
   The output mismatch rose to about 45 nA sigma per output, which moves VOUT - VIN by about 19 mV
   sigma through R. No row bounds that figure, and the datasheet states it.
+- **VDD reached VC through the input pair.** The PMOS diode nodes follow VDD, and the gate-drain
+  capacitance of the INP device put 12 fF from VDD into VC, which alone cost 1.5 dB of supply
+  rejection at fast, code 0 (39.0 dB against 40). Fix: an nfet cascode on each input-pair drain,
+  its gate one NB-unit diode above the tail, so the pair's drains sit still. The OTA share fell from
+  -54.7 to -80.6 dB and the row reads 40.5 dB.
+- **Cascode gates on INN.** The pair kept only 0.03 to 0.09 V of VDS at slow, so its gate-drain
+  capacitance grew, the delay rose to 36 ns and Gm fell up to 9%. Fix: the tail-referenced gate.
 - **L = 30 um devices.** ngspice stopped with "incomplete or empty netlist", since the length is
   outside the model range. Fix: two L = 16 um devices in series.
 
