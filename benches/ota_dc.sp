@@ -40,7 +40,7 @@ let iout_error_na = max(abs(ioutp_na), abs(ioutn_na))
 print ioutp_na ioutn_na iout_error_na idd_ua
 
 * TRANSCONDUCTANCE
-* Differential drive, each output's current taken as positive when it follows the spec sign.
+* Differential drive. Each output's current counts positive in the direction that OUTP and OUTN should drive.
 ac lin 1 10 10
 let gm_us = 0.5*(real(i(voutp)) - real(i(voutn)))*1e6
 print gm_us

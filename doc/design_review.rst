@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked concrete
-cases by hand. A third case was found here, by simulation, while the first circuits were joined. Each
-case is kept below with its severity, the fix, and the test or run that covers it. A row of the
-configuration is named as ``signoff/olpf.toml`` row, an own test by its ``make test`` name.
+The plan went through two reviews before design work, each working concrete cases by hand against
+the requirements. One more case came out of simulation when the first circuits were joined. Each case
+is kept below with its severity, the fix, and the test or run that covers it. Rows are those of
+``signoff/olpf.toml``, and own tests are named as ``make test`` prints them.
 
 First review
 ------------
@@ -24,8 +24,9 @@ First review
      - serious
      - Input DC narrowed to VDD/2 +/- 50 mV. The translinear loop uses nfet_01v8_lvt and pfet_01v8_lvt
        in weak inversion.
-     - Row ``ccii_headroom`` (least VDS - 4 UT over Y = VDD/2 +/- 0.1 V, at least 100 mV at every
-       corner). Rows ``peaking`` and ``dc_tracking`` at vin_ofs = +/-50 mV.
+     - Row ``ccii_headroom`` (least VDS - 4 UT over Y = VDD/2 +/- 0.1 V, at least 100 mV at the slow
+       corner, 100.7 mV). At ss with low passives it reads 92.9 mV, which stands on the pending list.
+       Rows ``peaking`` and ``dc_tracking`` at vin_ofs = +/-50 mV.
    * - 2
      - Regular-Vt bank switches below threshold near mid-rail at slow, so a group takes tens of us
        to charge.
@@ -78,7 +79,8 @@ First review
      - An unstable pole pair passes the peaking row.
      - serious
      - The phase at each code's corner must lie between -135 and -45 deg.
-     - Row ``inductor_stability``. It caught the first CCII, whose code 0 read +161 deg at tt.
+     - Row ``inductor_stability``. It caught the first CCII, whose code 0 read +161 deg at tt (response
+       bench, signoff sim).
    * - 10
      - A code change steps VOUT by (VOUT - VMID) dC / C.
      - minor
@@ -123,8 +125,8 @@ Second review
      - serious
      - The settle bench loads codes 1 and 2 through olpf_ctrl and times a 10 mV step after each. The
        50% times must stand in the ratio 3/2.
-     - Row ``code_through_logic`` and the planted fault ``reversed_code_bus``, which reads 59% against
-       the 15% limit.
+     - Row ``code_through_logic`` and the planted fault ``reversed_code_bus``, which read 59% against
+       the 15% limit in a settle run at tt on a patched copy.
 
 Found in simulation
 -------------------

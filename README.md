@@ -21,6 +21,20 @@ in both the inductor's capacitor bank and the shunt bank, so the -3 dB corner st
  CODE[2:0], CLK, RST_N --> olpf_ctrl --> CONN[2:0], HOLD[2:0] of both banks, READY
 ```
 
+## Blocks
+
+| block | file | ports | what it does |
+|---|---|---|---|
+| olpf_bias | `cells/olpf_bias.spice` | VDD VSS NB PB | weak-inversion beta multiplier, Ib = n UT ln(4)/Rb, cascoded, with start-up |
+| olpf_ccii | `cells/olpf_ccii.spice` | Y X ZP ZN VDD VSS NB PB | folded class-AB translinear CCII±, X stage at about 60 nA |
+| olpf_ota | `cells/olpf_ota.spice` | INP INN OUTP OUTN VDD VSS NB | symmetrical dual-output OTA, Gm = ln(4)/Rb = 10 uS |
+| olpf_bank | `cells/olpf_bank.spice` | TOP RET HOLDV CONN0-2 HOLD0-2 VDD VSS | fixed unit plus groups of 1, 2 and 4 units of 12.6 pF, lvt top-plate switches |
+| olpf_vmid | `cells/olpf_vmid.spice` | VMID VFB VDD VSS NB | filtered divider and five-transistor buffer; the level above ties VFB to VMID |
+| olpf_core | `cells/olpf_core.spice` | N1 VOUT VMID CONN0-2 HOLD0-2 VDD VSS NB PB | the active inductor: CCII, OTA, R1 and the C_L bank |
+| olpf_analog | `cells/olpf_analog.spice` | VIN VOUT CONN0-2 HOLD0-2 VDD VSS | core, R, C_S bank, bias and mid-rail |
+| olpf | `cells/olpf.spice` | VIN VOUT CODE2-0 CLK RST_N READY VDD VSS | the top, with olpf_ctrl through d_cosim and kit buffers on CONN and HOLD |
+| olpf_ctrl | `rtl/olpf_ctrl.sv` | CLK RST_N CODE[2:0] CONN[2:0] HOLD[2:0] READY | code sequencer, break before make over two clocks |
+
 ## Results
 
 Only `SIGNOFF PASS` from `signoff` is a sign-off. The table below is `spec/table.md` of
