@@ -50,11 +50,15 @@ crossings: build
 	done; done
 
 # WHOLE SIGN-OFF
-# Each configuration is run whole. The last line of each run is its verdict.
+# Each configuration is run whole. Its last line is the verdict, and anything but PASS or OPEN
+# (all that fails is on the pending list) fails the target.
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee $$log; \
+	  verdict=$$(tail -n 1 $$log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config ended with '$$verdict'"; status=1 ;; esac; \
 	done; exit $$status
 
 # OWN TESTS
