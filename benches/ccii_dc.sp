@@ -1,6 +1,7 @@
 * olpf_ccii quiescent errors, copy gains and phases, X resistance
 .param vdd=1.8 vin_ofs=0
 .include lib/olpf_bench.spice
+.include ../cells/olpf_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -15,10 +16,7 @@ vy y 0 dc {vdd/2+vin_ofs}
 vr r 0 dc {vdd/2+vin_ofs} ac 1
 * VX senses the current at X itself, so the parasitic of R1 stays out of the copy figures.
 vx x xs dc 0
-xr1a xs r1_1 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1b r1_1 r1_2 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1c r1_2 r1_3 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1d r1_3 r 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1 xs r 0 olpf_core_r1
 vzp zp 0 dc {vdd/2+vin_ofs}
 vzn zn 0 dc {vdd/2+vin_ofs}
 xdut y x zp zn vdd 0 nb pb olpf_ccii

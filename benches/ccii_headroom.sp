@@ -1,6 +1,7 @@
 * olpf_ccii headroom over the input range and X resistance
 .param vdd=1.8 vin_ofs=0
 .include lib/olpf_bench.spice
+.include ../cells/olpf_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -13,10 +14,7 @@ xk kelvin 0 olpf_kelvin
 * DEVICE UNDER TEST
 * R1 returns to Y itself, so X sits at the DC of Y over the whole sweep.
 vy y 0 dc {vdd/2+vin_ofs}
-xr1a x r1_1 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1b r1_1 r1_2 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1c r1_2 r1_3 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1d r1_3 y 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1 x y 0 olpf_core_r1
 vzp zp 0 dc {vdd/2}
 vzn zn 0 dc {vdd/2}
 ix 0 x dc 0 ac 1
@@ -25,10 +23,7 @@ xdut y x zp zn vdd 0 nb pb olpf_ccii
 * R1 REPLICA
 vra ra 0 dc {vdd/2+0.1}
 vrb rb 0 dc {vdd/2}
-xr2a ra r2_1 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr2b r2_1 r2_2 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr2c r2_2 r2_3 0 sky130_fd_pr__res_high_po_0p35 l=188.5
-xr2d r2_3 rb 0 sky130_fd_pr__res_high_po_0p35 l=188.5
+xr2 ra rb 0 olpf_core_r1
 
 .control
 op

@@ -4,11 +4,7 @@
 xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
 
 * R1
-* Four equal segments of res_high_po, 0.35 um wide. R1 + r_x sets R1eff = 1.0 MOhm.
-xr1a X r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1d r1_3 VOUT VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1 X VOUT VSS olpf_core_r1
 
 * TRANSCONDUCTOR
 xota VC VMID VOUT N1 VDD VSS NB olpf_ota
@@ -27,4 +23,12 @@ xkn1 VDD N1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xkvc VDD VC sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xkvout VDD VOUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
+.ends
+
+* R1 + r_x sets R1eff = 1.0 MOhm. The CCII benches load X with this same subcircuit.
+.subckt olpf_core_r1 A B VSS
+xr1a A r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=188.5 ; four equal segments, 0.35 um wide
+xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+xr1d r1_3 B VSS sky130_fd_pr__res_high_po_0p35 l=188.5
 .ends
