@@ -33,7 +33,7 @@ response: build
 RESPONSE_RUN := build/signoff/olpf.sim.response/spec/response/tt_vin_ofs_0.0
 
 datasheet: response
-	python3 scripts/plot_response.py $(RESPONSE_RUN)/response.dat doc/plots/response_tt.png \
+	python3 scripts/plot_response.py $(RESPONSE_RUN) doc/plots/response_tt.png \
 	  --title "signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 (schematic)"
 
 # CROSSINGS OF THE RANGES

@@ -20,7 +20,7 @@ XDUT top vmid vmid conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_bank trim_pf={
 * REFERENCE UNIT
 * A lone unit gives the bare MIM value, so code 0 less this is what the switches add at TOP.
 VREF ref 0 {vdd/2} ac 1
-XREF ref vmid 0 olpf_bank_unit trim_pf={trim}
+XREF ref vmid olpf_bank_unit trim_pf={trim}
 
 .control
 op

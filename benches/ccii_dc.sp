@@ -1,7 +1,6 @@
 * olpf_ccii quiescent errors, copy gains and phases, X resistance
 .param vdd=1.8 vin_ofs=0
 .include lib/olpf_bench.spice
-.include ../cells/olpf_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -16,7 +15,7 @@ vy y 0 dc {vdd/2+vin_ofs}
 vr r 0 dc {vdd/2+vin_ofs} ac 1
 * VX senses the current at X itself, so the parasitic of R1 stays out of the copy figures.
 vx x xs dc 0
-xr1 xs r 0 olpf_core_r1
+xr1 xs r 0 olpf_r1
 vzp zp 0 dc {vdd/2+vin_ofs}
 vzn zn 0 dc {vdd/2+vin_ofs}
 xdut y x zp zn vdd 0 nb pb olpf_ccii

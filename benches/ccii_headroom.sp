@@ -1,7 +1,6 @@
 * olpf_ccii headroom over the input range and X resistance
 .param vdd=1.8 vin_ofs=0
 .include lib/olpf_bench.spice
-.include ../cells/olpf_core.spice
 
 vdd vdd 0 {vdd}
 
@@ -14,7 +13,7 @@ xk kelvin 0 olpf_kelvin
 * DEVICE UNDER TEST
 * R1 returns to Y itself, so X sits at the DC of Y over the whole sweep.
 vy y 0 dc {vdd/2+vin_ofs}
-xr1 x y 0 olpf_core_r1
+xr1 x y 0 olpf_r1
 vzp zp 0 dc {vdd/2}
 vzn zn 0 dc {vdd/2}
 ix 0 x dc 0 ac 1
@@ -23,7 +22,7 @@ xdut y x zp zn vdd 0 nb pb olpf_ccii
 * R1 REPLICA
 vra ra 0 dc {vdd/2+0.1}
 vrb rb 0 dc {vdd/2}
-xr2 ra rb 0 olpf_core_r1
+xr2 ra rb 0 olpf_r1
 
 .control
 op

@@ -10,7 +10,7 @@ rsrc src vin 1k
 xdut vin vout conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_analog
 cload vout 0 1p
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code=0
-xib xdut.nb isense 0 olpf_ib_probe
+xib xdut.xfilter.nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin
 
@@ -24,7 +24,7 @@ if ib < ib_floor
   echo "ERROR: bias current is below half of its expected value"
 end
 
-let offset_mv = 1e3 * (v(xdut.n1) - v(vout))
+let offset_mv = 1e3 * (v(xdut.xfilter.n1) - v(vout))
 let vout_vin_mv = 1e3 * (v(vout) - v(vin))
 print offset_mv vout_vin_mv
 .endc

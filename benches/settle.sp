@@ -34,7 +34,7 @@ rsrc src vin 1k
 xdut vin vout code2 code1 code0 clk rst_n ready vdd 0 olpf
 cload vout 0 1p
 cready ready 0 1p
-xib xdut.xanalog.nb isense 0 olpf_ib_probe
+xib xdut.xanalog.xfilter.nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin
 

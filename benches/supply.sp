@@ -12,7 +12,7 @@ rsrc src vin 1k
 xdut vin vout conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_analog
 cload vout 0 1p
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code=0
-xib xdut.nb isense 0 olpf_ib_probe
+xib xdut.xfilter.nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin
 

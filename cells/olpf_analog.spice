@@ -1,4 +1,10 @@
 .subckt olpf_analog VIN VOUT CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
+xfilter VIN VOUT VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_filter
+.ends
+
+* The mid-rail buffer closes its loop one level up, so the loop-gain bench can open it at VFB
+* and keep every other connection.
+.subckt olpf_filter VIN VOUT VMID VFB CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
 
 * INPUT RESISTOR
 * R = 447 kOhm in four res_high_po segments of 0.35 um width.
@@ -16,7 +22,7 @@ xcs VOUT VSS VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=
 
 * BIAS AND MID-RAIL
 xbias VDD VSS NB PB olpf_bias
-xvmid VMID VMID VDD VSS NB olpf_vmid
+xvmid VMID VFB VDD VSS NB olpf_vmid
 
 * WIRE LOAD ESTIMATES
 xwvin VIN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

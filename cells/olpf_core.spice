@@ -4,14 +4,14 @@
 xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
 
 * R1
-xr1 X VOUT VSS olpf_core_r1
+xr1 X VOUT VSS olpf_r1
 
 * TRANSCONDUCTOR
 xota VC VMID VOUT N1 VDD VSS NB olpf_ota
 
 * INDUCTOR CAPACITOR BANK
 * Returned to VMID so that the OTA sees only the capacitor voltage. The trim takes out the parasitic at VC.
-xcl VC VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=0.35
+xcl VC VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank_rz trim_pf=0.35
 
 * WIRE LOAD ESTIMATES
 * About 20 fF to VSS on each signal net, and the budgeted 20 fF from VDD into N1, VC and VOUT.
@@ -23,12 +23,4 @@ xkn1 VDD N1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xkvc VDD VC sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xkvout VDD VOUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-.ends
-
-* R1 + r_x sets R1eff = 1.0 MOhm. The CCII benches load X with this same subcircuit.
-.subckt olpf_core_r1 A B VSS
-xr1a A r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=188.5 ; four equal segments, 0.35 um wide
-xr1b r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1c r1_2 r1_3 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
-xr1d r1_3 B VSS sky130_fd_pr__res_high_po_0p35 l=188.5
 .ends

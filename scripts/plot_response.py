@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the gain of every code from the response bench's response.dat."""
+"""Plot the gain of every code from the curves that the response bench writes."""
 
 import argparse
+import pathlib
 import sys
 
 import matplotlib
@@ -10,20 +11,28 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def read_curves(path):
+def read_curve(path):
     with open(path) as handle:
         names = handle.readline().split()
         rows = [list(map(float, line.split())) for line in handle if line.strip()]
-    if len(names) != 9 or not rows or any(len(row) != 9 for row in rows):
-        raise ValueError(f"{path}: expected a frequency column and eight gain columns")
-    frequency = [row[0] for row in rows]
-    gains = [[row[code + 1] for row in rows] for code in range(8)]
-    return frequency, gains
+    if len(names) != 2 or not rows or any(len(row) != 2 for row in rows):
+        raise ValueError(f"{path}: expected a frequency column and a gain column")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def read_curves(folder):
+    """Frequencies of code 0 and the gain of each code, from response_code0.dat to response_code7.dat."""
+    curves = [read_curve(pathlib.Path(folder) / f"response_code{code}.dat") for code in range(8)]
+    frequency = curves[0][0]
+    for code, (other, _) in enumerate(curves):
+        if other != frequency:
+            raise ValueError(f"{folder}: code {code} has other frequencies than code 0")
+    return frequency, [gain for _, gain in curves]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="response.dat written by benches/response.sp")
+    parser.add_argument("data", help="folder of the response_code*.dat curves that benches/response.sp writes")
     parser.add_argument("png")
     parser.add_argument("--title", required=True, help="names the run that made the data")
     args = parser.parse_args()

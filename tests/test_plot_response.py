@@ -11,8 +11,8 @@ spec.loader.exec_module(plot_response)
 
 
 class ReadCurves(unittest.TestCase):
-    def test_columns_map_to_codes(self):
-        frequency, gains = plot_response.read_curves(CASES / "response_two_points.dat")
+    def test_files_map_to_codes(self):
+        frequency, gains = plot_response.read_curves(CASES / "response_two_points")
         self.assertEqual(frequency, [100.0, 1000.0])
         self.assertEqual(gains[0], [0.0, 0.0])
         self.assertAlmostEqual(gains[7][0], -0.7)
@@ -21,11 +21,11 @@ class ReadCurves(unittest.TestCase):
 
     def test_garbled_file_fails(self):
         with self.assertRaises(ValueError):
-            plot_response.read_curves(CASES / "response_garbled.dat")
+            plot_response.read_curves(CASES / "response_garbled")
 
-    def test_missing_file_fails(self):
+    def test_missing_code_fails(self):
         with self.assertRaises(OSError):
-            plot_response.read_curves(CASES / "no_such_file.dat")
+            plot_response.read_curves(CASES / "response_code_missing")
 
 
 if __name__ == "__main__":
