@@ -27,6 +27,11 @@ proc olpf_bank::set_box {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
 }
 
+# Pin boxes are handed on in um, rounded to the 5 nm grid
+proc olpf_bank::round_um {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
 proc olpf_bank::paint_box {layer x1 y1 x2 y2} {
     set_box $x1 $y1 $x2 $y2
     paint $layer
@@ -230,10 +235,10 @@ proc olpf_bank::draw {trim_pf rz_l rz_fixed_l} {
         G1 [lindex $g1_x 0] \
         G2 [lindex $g2_x 1]]
     dict for {name x} $pin_x {
-        set olpf_pins(olpf_bank_rz_array,$name) [list metal2 [expr {$x - 0.5}] 0.0 [expr {$x + 0.5}] 1.0]
+        set olpf_pins(olpf_bank_rz_array,$name) [list metal2 [round_um [expr {$x - 0.5}]] 0.0 [round_um [expr {$x + 0.5}]] 1.0]
     }
     set ret_x [lindex $column_x 0]
-    set olpf_pins(olpf_bank_rz_array,RET) [list metal3 [expr {$ret_x - 2.0}] 0.0 [expr {$ret_x + 2.0}] 1.0]
+    set olpf_pins(olpf_bank_rz_array,RET) [list metal3 [round_um [expr {$ret_x - 2.0}]] 0.0 [round_um [expr {$ret_x + 2.0}]] 1.0]
     paint_box m3 [expr {$ret_x - 2.0}] 0.0 [expr {$ret_x + 2.0}] $array_bottom
 
     foreach name {TOP G0 G1 G2 RET} {
