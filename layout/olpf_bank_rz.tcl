@@ -1,4 +1,3 @@
-# C_L bank with R_z: eight units of seven MIMs, one R_z beside each, dummy ring around.
 
 # PARAMETERS
 set trim_pf 0.35      ;# fixed-unit trim, taken out of XC5 and XC6

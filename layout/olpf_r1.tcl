@@ -1,4 +1,3 @@
-# R1: four res_high_po segments side by side in series, one shorted dummy on each side.
 
 # PARAMETERS
 set r1_segment_l 188.5   ;# um, four in series
