@@ -1,4 +1,3 @@
-
 # PARAMETERS
 set trim_pf 0.35      ;# fixed-unit trim, taken out of XC5 and XC6
 set rz_l 16.4         ;# R_z of the switched units, um

@@ -1,4 +1,3 @@
-
 # PARAMETERS
 set r1_segment_l 188.5   ;# um, four in series
 
