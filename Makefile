@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/olpf_ctrl.sv
 VVP := build/rtl/olpf_ctrl.vvp
 
-.PHONY: all setup build sim response datasheet crossings signoff test clean
+.PHONY: all setup build layout sim response datasheet crossings signoff test clean
 
 all: build
 
@@ -20,6 +20,20 @@ build: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# LAYOUT
+# Magic reads its script from the project root. Its input is closed, so that a script error ends
+# the run instead of waiting at the prompt, and a run that writes no GDS fails.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/olpf_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): $(wildcard layout/*.tcl)
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) layout/olpf_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout.log; echo "no GDS written"; exit 1; }
 
 # ONE BENCH AT ONE CORNER
 sim: build
@@ -52,7 +66,7 @@ crossings: build
 # WHOLE SIGN-OFF
 # Each configuration is run whole. Its last line is the verdict, and anything but PASS or OPEN
 # (all that fails is on the pending list) fails the target.
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \

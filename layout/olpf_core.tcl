@@ -1,0 +1,664 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/olpf_core.tcl
+# Set olpf_top to olpf_ota, olpf_ccii or olpf_bank_switches before sourcing to draw that block alone.
+
+if {![info exists olpf_top]} {set olpf_top olpf_core}
+snap internal
+
+# DEVICE TABLES
+# W is the total width in um. A device drawn as several units (cells) or fingers is merged by LVS.
+# Nets are the block's own, as in its schematic.
+#   name      type  W     L   units fingers  D  G  S  B
+set olpf_devices(olpf_ota) {
+  XT1      n      1     4  1 1  TAIL    NB      VSS     VSS
+  XT2      n      1     4  1 1  TAIL    NB      VSS     VSS
+  XI1      n     40     2  4 1  CA      INP     TAIL    VSS
+  XI2      n     40     2  4 1  CB      INN     TAIL    VSS
+  XCA      nl     4   0.5  1 1  DA      VCAS    CA      VSS
+  XCB      nl     4   0.5  1 1  DB      VCAS    CB      VSS
+  XBP5     p   0.42    16  1 1  BP5     VCP     VDD     VDD
+  XBP6     p   0.42    16  1 1  VCAS    VCP     BP5     VDD
+  XBN4     n      1     4  1 1  VCAS    VCAS    TAIL    VSS
+  XT3      n      1    16  1 1  TAIL    NB      VSS     VSS
+  XPA      p      1   1.7  1 1  SA      DA      VDD     VDD
+  XPCA     p      2   0.5  1 1  DA      VCP     SA      VDD
+  XPA1     p      1   1.7  1 1  SA1     DA      VDD     VDD
+  XPCA1    p      2   0.5  1 1  OUTP    VCP     SA1     VDD
+  XPA2     p      1   1.7  1 1  SA2     DA      VDD     VDD
+  XPCA2    p      2   0.5  1 1  GA      VCP     SA2     VDD
+  XPB      p      1   1.7  1 1  SB      DB      VDD     VDD
+  XPCB     p      2   0.5  1 1  DB      VCP     SB      VDD
+  XPB1     p      1   1.7  1 1  SB1     DB      VDD     VDD
+  XPCB1    p      2   0.5  1 1  OUTN    VCP     SB1     VDD
+  XPB2     p      1   1.7  1 1  SB2     DB      VDD     VDD
+  XPCB2    p      2   0.5  1 1  GB      VCP     SB2     VDD
+  XNCA     n      2   0.5  1 1  GA      VCN     TA      VSS
+  XNA      n    0.7     4  1 1  TA      GA      VSS     VSS
+  XNCA1    n      2   0.5  1 1  OUTN    VCN     TA1     VSS
+  XNA1     n    0.7     4  1 1  TA1     GA      VSS     VSS
+  XNCB     n      2   0.5  1 1  GB      VCN     TB      VSS
+  XNB      n    0.7     4  1 1  TB      GB      VSS     VSS
+  XNCB1    n      2   0.5  1 1  OUTP    VCN     TB1     VSS
+  XNB1     n    0.7     4  1 1  TB1     GB      VSS     VSS
+  XBN1     n      1    16  1 1  VCP     NB      VSS     VSS
+  XBP1     p   0.42    16  1 1  VCP     VCP     BP1     VDD
+  XBP2     p   0.42    16  1 1  BP1     VCP     VDD     VDD
+  XBP3     p   0.42    16  1 1  VCN     VCP     BP3     VDD
+  XBP4     p   0.42    16  1 1  BP3     VCP     VDD     VDD
+  XBN2     n   0.42    16  1 1  VCN     VCN     BN1     VSS
+  XBN3     n   0.42    16  1 1  BN1     VCN     VSS     VSS
+}
+
+set olpf_devices(olpf_ccii) {
+  xrefc    nl     4     1  1 1  pbias   rcas    refd    VSS
+  xrefa    n      1     4  1 1  refd    NB      VSS     VSS
+  xrefb    n      1     4  1 1  refd    NB      VSS     VSS
+  xrcsa    p      2     4  1 1  rcas    PB      rcs_1   VDD
+  xrcsb    p      2     4  1 1  rcs_1   PB      rcs_2   VDD
+  xrcsc    p      2     4  1 1  rcs_2   PB      rcs_3   VDD
+  xrcsd    p      2     4  1 1  rcs_3   PB      VDD     VDD
+  xrcda    nl  0.42    20  1 1  rcas    rcas    rcd_1   VSS
+  xrcdb    nl  0.42    20  1 1  rcd_1   rcas    rcd_2   VSS
+  xrcdc    nl  0.42    20  1 1  rcd_2   rcas    VSS     VSS
+  xpdc     pl     2     1  1 1  pbias   pcas    pdrain  VDD
+  xpd1a    p     13    15  1 1  pdrain  pbias   pd1_1   VDD
+  xpd1b    p     13    15  1 1  pd1_1   pbias   VDD     VDD
+  xpd2a    p     13    15  1 1  pdrain  pbias   pd2_1   VDD
+  xpd2b    p     13    15  1 1  pd2_1   pbias   VDD     VDD
+  xpd3a    p     13    15  1 1  pdrain  pbias   pd3_1   VDD
+  xpd3b    p     13    15  1 1  pd3_1   pbias   VDD     VDD
+  xpd4a    p     13    15  1 1  pdrain  pbias   pd4_1   VDD
+  xpd4b    p     13    15  1 1  pd4_1   pbias   VDD     VDD
+  xpd5a    p     13    15  1 1  pdrain  pbias   pd5_1   VDD
+  xpd5b    p     13    15  1 1  pd5_1   pbias   VDD     VDD
+  xpd6a    p     13    15  1 1  pdrain  pbias   pd6_1   VDD
+  xpd6b    p     13    15  1 1  pd6_1   pbias   VDD     VDD
+  xpd7a    p     13    15  1 1  pdrain  pbias   pd7_1   VDD
+  xpd7b    p     13    15  1 1  pd7_1   pbias   VDD     VDD
+  xpd8a    p     13    15  1 1  pdrain  pbias   pd8_1   VDD
+  xpd8b    p     13    15  1 1  pd8_1   pbias   VDD     VDD
+  xpd9a    p     13    15  1 1  pdrain  pbias   pd9_1   VDD
+  xpd9b    p     13    15  1 1  pd9_1   pbias   VDD     VDD
+  xpd10a   p     13    15  1 1  pdrain  pbias   pd10_1  VDD
+  xpd10b   p     13    15  1 1  pd10_1  pbias   VDD     VDD
+  xpd11a   p     13    15  1 1  pdrain  pbias   pd11_1  VDD
+  xpd11b   p     13    15  1 1  pd11_1  pbias   VDD     VDD
+  xpd12a   p     13    15  1 1  pdrain  pbias   pd12_1  VDD
+  xpd12b   p     13    15  1 1  pd12_1  pbias   VDD     VDD
+  xns1a    p     13    15  1 1  nfeed   pbias   ns1_1   VDD
+  xns1b    p     13    15  1 1  ns1_1   pbias   VDD     VDD
+  xns2a    p     13    15  1 1  nfeed   pbias   ns2_1   VDD
+  xns2b    p     13    15  1 1  ns2_1   pbias   VDD     VDD
+  xnsc     pl     2     1  1 1  nbias   pcas    nfeed   VDD
+  xndc     nl     4     1  1 1  nbias   ncas    ndrain  VSS
+  xnd1a    n      4    20  1 1  ndrain  nbias   nd1_1   VSS
+  xnd1b    n      4    20  1 1  nd1_1   nbias   nd1_2   VSS
+  xnd1c    n      4    20  1 1  nd1_2   nbias   VSS     VSS
+  xnd2a    n      4    20  1 1  ndrain  nbias   nd2_1   VSS
+  xnd2b    n      4    20  1 1  nd2_1   nbias   nd2_2   VSS
+  xnd2c    n      4    20  1 1  nd2_2   nbias   VSS     VSS
+  xcbsa    p     13    15  1 1  ncas    pbias   cbs_1   VDD
+  xcbsb    p     13    15  1 1  cbs_1   pbias   VDD     VDD
+  xcbna    nl  0.42    20  1 1  ncas    ncas    cbn_1   VSS
+  xcbnb    nl  0.42    20  1 1  cbn_1   ncas    cbn_2   VSS
+  xcbnc    nl  0.42    20  1 1  cbn_2   ncas    cbn_3   VSS
+  xcbnd    nl  0.42    20  1 1  cbn_3   ncas    VSS     VSS
+  xcbka    n      1     4  1 1  pcas    NB      cbk_1   VSS
+  xcbkb    n      1     4  1 1  cbk_1   NB      cbk_2   VSS
+  xcbkc    n      1     4  1 1  cbk_2   NB      cbk_3   VSS
+  xcbkd    n      1     4  1 1  cbk_3   NB      cbk_4   VSS
+  xcbke    n      1     4  1 1  cbk_4   NB      cbk_5   VSS
+  xcbkf    n      1     4  1 1  cbk_5   NB      VSS     VSS
+  xcbp     pl  0.42    20  1 1  pcas    pcas    VDD     VDD
+  xsb1a    p     13    15  1 1  ngate   pbias   sb1_1   VDD
+  xsb1b    p     13    15  1 1  sb1_1   pbias   VDD     VDD
+  xsb2a    p     13    15  1 1  ngate   pbias   sb2_1   VDD
+  xsb2b    p     13    15  1 1  sb2_1   pbias   VDD     VDD
+  xsb3a    p     13    15  1 1  ngate   pbias   sb3_1   VDD
+  xsb3b    p     13    15  1 1  sb3_1   pbias   VDD     VDD
+  xsb4a    p     13    15  1 1  ngate   pbias   sb4_1   VDD
+  xsb4b    p     13    15  1 1  sb4_1   pbias   VDD     VDD
+  xd1a     nl    20     1  1 2  ngate   ngate   nmid    VSS
+  xd1b     nl    20     1  1 2  ngate   ngate   nmid    VSS
+  xd1c     nl    20     1  1 2  ngate   ngate   nmid    VSS
+  xd1d     nl    20     1  1 2  ngate   ngate   nmid    VSS
+  xd2a     nl    20     1  1 2  nmid    nmid    nlow    VSS
+  xd2b     nl    20     1  1 2  nmid    nmid    nlow    VSS
+  xd2c     nl    20     1  1 2  nmid    nmid    nlow    VSS
+  xd2d     nl    20     1  1 2  nmid    nmid    nlow    VSS
+  xnya     nl    20     1  1 2  nyd     Y       nlow    VSS
+  xnyb     nl    20     1  1 2  nyd     Y       nlow    VSS
+  xnyc     nl    20     1  1 2  nyd     Y       nlow    VSS
+  xnyd     nl    20     1  1 2  nyd     Y       nlow    VSS
+  xnk      nl    80     1  1 8  VDD     ngate   nyd     VSS
+  xsn1a    n      4    20  1 1  nlow    nbias   sn1_1   VSS
+  xsn1b    n      4    20  1 1  sn1_1   nbias   sn1_2   VSS
+  xsn1c    n      4    20  1 1  sn1_2   nbias   VSS     VSS
+  xsn2a    n      4    20  1 1  nlow    nbias   sn2_1   VSS
+  xsn2b    n      4    20  1 1  sn2_1   nbias   sn2_2   VSS
+  xsn2c    n      4    20  1 1  sn2_2   nbias   VSS     VSS
+  xsn3a    n      4    20  1 1  nlow    nbias   sn3_1   VSS
+  xsn3b    n      4    20  1 1  sn3_1   nbias   sn3_2   VSS
+  xsn3c    n      4    20  1 1  sn3_2   nbias   VSS     VSS
+  xsn4a    n      4    20  1 1  nlow    nbias   sn4_1   VSS
+  xsn4b    n      4    20  1 1  sn4_1   nbias   sn4_2   VSS
+  xsn4c    n      4    20  1 1  sn4_2   nbias   VSS     VSS
+  xsn5a    n      4    20  1 1  nlow    nbias   sn5_1   VSS
+  xsn5b    n      4    20  1 1  sn5_1   nbias   sn5_2   VSS
+  xsn5c    n      4    20  1 1  sn5_2   nbias   VSS     VSS
+  xsn6a    n      4    20  1 1  nlow    nbias   sn6_1   VSS
+  xsn6b    n      4    20  1 1  sn6_1   nbias   sn6_2   VSS
+  xsn6c    n      4    20  1 1  sn6_2   nbias   VSS     VSS
+  xsn7a    n      4    20  1 1  nlow    nbias   sn7_1   VSS
+  xsn7b    n      4    20  1 1  sn7_1   nbias   sn7_2   VSS
+  xsn7c    n      4    20  1 1  sn7_2   nbias   VSS     VSS
+  xsn8a    n      4    20  1 1  nlow    nbias   sn8_1   VSS
+  xsn8b    n      4    20  1 1  sn8_1   nbias   sn8_2   VSS
+  xsn8c    n      4    20  1 1  sn8_2   nbias   VSS     VSS
+  xsp1a    p     13    15  1 1  phigh   pbias   sp1_1   VDD
+  xsp1b    p     13    15  1 1  sp1_1   pbias   VDD     VDD
+  xsp2a    p     13    15  1 1  phigh   pbias   sp2_1   VDD
+  xsp2b    p     13    15  1 1  sp2_1   pbias   VDD     VDD
+  xsp3a    p     13    15  1 1  phigh   pbias   sp3_1   VDD
+  xsp3b    p     13    15  1 1  sp3_1   pbias   VDD     VDD
+  xsp4a    p     13    15  1 1  phigh   pbias   sp4_1   VDD
+  xsp4b    p     13    15  1 1  sp4_1   pbias   VDD     VDD
+  xsp5a    p     13    15  1 1  phigh   pbias   sp5_1   VDD
+  xsp5b    p     13    15  1 1  sp5_1   pbias   VDD     VDD
+  xsp6a    p     13    15  1 1  phigh   pbias   sp6_1   VDD
+  xsp6b    p     13    15  1 1  sp6_1   pbias   VDD     VDD
+  xpya     pl    60     2  1 6  pyd     Y       phigh   phigh
+  xpyb     pl    60     2  1 6  pyd     Y       phigh   phigh
+  xpyc     pl    60     2  1 6  pyd     Y       phigh   phigh
+  xe1a     pl    60     2  1 6  pmid    pmid    phigh   phigh
+  xe1b     pl    60     2  1 6  pmid    pmid    phigh   phigh
+  xe1c     pl    60     2  1 6  pmid    pmid    phigh   phigh
+  xe2a     pl    60     2  1 6  pgate   pgate   pmid    pyd
+  xe2b     pl    60     2  1 6  pgate   pgate   pmid    pyd
+  xe2c     pl    60     2  1 6  pgate   pgate   pmid    pyd
+  xpka     pl    60     2  1 6  VSS     pgate   pyd     pyd
+  xpkb     pl    60     2  1 6  VSS     pgate   pyd     pyd
+  xpkc     pl    60     2  1 6  VSS     pgate   pyd     pyd
+  xsa1a    n      4    20  1 1  pgate   nbias   sa1_1   VSS
+  xsa1b    n      4    20  1 1  sa1_1   nbias   sa1_2   VSS
+  xsa1c    n      4    20  1 1  sa1_2   nbias   VSS     VSS
+  xsa2a    n      4    20  1 1  pgate   nbias   sa2_1   VSS
+  xsa2b    n      4    20  1 1  sa2_1   nbias   sa2_2   VSS
+  xsa2c    n      4    20  1 1  sa2_2   nbias   VSS     VSS
+  xsa3a    n      4    20  1 1  pgate   nbias   sa3_1   VSS
+  xsa3b    n      4    20  1 1  sa3_1   nbias   sa3_2   VSS
+  xsa3c    n      4    20  1 1  sa3_2   nbias   VSS     VSS
+  xmn      nl    20     1  1 2  foldn   ngate   X       VSS
+  xmp      pl    60     2  1 6  foldp   pgate   X       pyd
+  xbp1a    p     13    15  1 1  foldn   pbias   bp1_1   VDD
+  xbp1b    p     13    15  1 1  bp1_1   pbias   VDD     VDD
+  xbp2a    p     13    15  1 1  foldn   pbias   bp2_1   VDD
+  xbp2b    p     13    15  1 1  bp2_1   pbias   VDD     VDD
+  xfn      pl     4     1  1 1  dn      fngate  foldn   VDD
+  xfngs1a  p     13    15  1 1  ngate   pbias   fngs1_1 VDD
+  xfngs1b  p     13    15  1 1  fngs1_1 pbias   VDD     VDD
+  xfng     pl     4     1  1 1  fngate  fngate  ngate   VDD
+  xfngka   n      4    20  1 1  fngate  nbias   fngk_1  VSS
+  xfngkb   n      4    20  1 1  fngk_1  nbias   fngk_2  VSS
+  xfngkc   n      4    20  1 1  fngk_2  nbias   VSS     VSS
+  xbn1a    n      4    20  1 1  foldp   nbias   bn1_1   VSS
+  xbn1b    n      4    20  1 1  bn1_1   nbias   bn1_2   VSS
+  xbn1c    n      4    20  1 1  bn1_2   nbias   VSS     VSS
+  xbn2a    n      4    20  1 1  foldp   nbias   bn2_1   VSS
+  xbn2b    n      4    20  1 1  bn2_1   nbias   bn2_2   VSS
+  xbn2c    n      4    20  1 1  bn2_2   nbias   VSS     VSS
+  xfp      nl     2     1  1 1  dp      fgate   foldp   VSS
+  xfgsa    p     13    15  1 1  fgate   pbias   fgs_1   VDD
+  xfgsb    p     13    15  1 1  fgs_1   pbias   VDD     VDD
+  xfg      nl     2     1  1 1  fgate   fgate   pgate   VSS
+  xfgka    n      4    20  1 1  pgate   nbias   fgk_1   VSS
+  xfgkb    n      4    20  1 1  fgk_1   nbias   fgk_2   VSS
+  xfgkc    n      4    20  1 1  fgk_2   nbias   VSS     VSS
+  xm1c     nl     1     1  1 1  dn      ncas    cn1     VSS
+  xm1      n    0.6     6  1 1  cn1     dn      VSS     VSS
+  xzpnc    nl     1     1  1 1  ZP      ncas    cn2     VSS
+  xzpn     n    0.6     6  1 1  cn2     dn      VSS     VSS
+  xtnc     nl     1     1  1 1  tp      ncas    cn3     VSS
+  xtn      n    0.6     6  1 1  cn3     dn      VSS     VSS
+  xm2c     pl     2     1  1 1  dp      pcas    cp1     VDD
+  xm2      p      7  1.05  2 1  cp1     dp      VDD     VDD
+  xzppc    pl     2     1  1 1  ZP      pcas    cp2     VDD
+  xzpp     p      7  1.05  2 1  cp2     dp      VDD     VDD
+  xtpc     pl     2     1  1 1  tn      pcas    cp3     VDD
+  xtp      p      7  1.05  2 1  cp3     dp      VDD     VDD
+  xu1c     pl     2     1  1 1  tp      pcas    cp4     VDD
+  xu1      p      8   1.2  2 1  cp4     tp      VDD     VDD
+  xznpc    pl     2     1  1 1  ZN      pcas    cp5     VDD
+  xznp     p      8   1.2  2 1  cp5     tp      VDD     VDD
+  xu2c     nl     1     1  1 1  tn      ncas    cn4     VSS
+  xu2      n      1    10  2 1  cn4     tn      VSS     VSS
+  xznnc    nl     1     1  1 1  ZN      ncas    cn5     VSS
+  xznn     n      1    10  2 1  cn5     tn      VSS     VSS
+}
+
+set olpf_devices(olpf_bank_switches) {
+  XDC0/XN1  n   0.42  0.15  1 1  CONN0P  CONN0   VSS     VSS
+  XDC0/XP1  p   0.84  0.15  1 1  CONN0P  CONN0   VDD     VDD
+  XDC0/XN2  n   0.42  0.15  1 1  CONN0N  CONN0P  VSS     VSS
+  XDC0/XP2  p   0.84  0.15  1 1  CONN0N  CONN0P  VDD     VDD
+  XDH0/XN1  n   0.42  0.15  1 1  HOLD0P  HOLD0   VSS     VSS
+  XDH0/XP1  p   0.84  0.15  1 1  HOLD0P  HOLD0   VDD     VDD
+  XDH0/XN2  n   0.42  0.15  1 1  HOLD0N  HOLD0P  VSS     VSS
+  XDH0/XP2  p   0.84  0.15  1 1  HOLD0N  HOLD0P  VDD     VDD
+  XDC1/XN1  n   0.42  0.15  1 1  CONN1P  CONN1   VSS     VSS
+  XDC1/XP1  p   0.84  0.15  1 1  CONN1P  CONN1   VDD     VDD
+  XDC1/XN2  n   0.42  0.15  1 1  CONN1N  CONN1P  VSS     VSS
+  XDC1/XP2  p   0.84  0.15  1 1  CONN1N  CONN1P  VDD     VDD
+  XDH1/XN1  n   0.42  0.15  1 1  HOLD1P  HOLD1   VSS     VSS
+  XDH1/XP1  p   0.84  0.15  1 1  HOLD1P  HOLD1   VDD     VDD
+  XDH1/XN2  n   0.42  0.15  1 1  HOLD1N  HOLD1P  VSS     VSS
+  XDH1/XP2  p   0.84  0.15  1 1  HOLD1N  HOLD1P  VDD     VDD
+  XDC2/XN1  n   0.42  0.15  1 1  CONN2P  CONN2   VSS     VSS
+  XDC2/XP1  p   0.84  0.15  1 1  CONN2P  CONN2   VDD     VDD
+  XDC2/XN2  n   0.42  0.15  1 1  CONN2N  CONN2P  VSS     VSS
+  XDC2/XP2  p   0.84  0.15  1 1  CONN2N  CONN2P  VDD     VDD
+  XDH2/XN1  n   0.42  0.15  1 1  HOLD2P  HOLD2   VSS     VSS
+  XDH2/XP1  p   0.84  0.15  1 1  HOLD2P  HOLD2   VDD     VDD
+  XDH2/XN2  n   0.42  0.15  1 1  HOLD2N  HOLD2P  VSS     VSS
+  XDH2/XP2  p   0.84  0.15  1 1  HOLD2N  HOLD2P  VDD     VDD
+  XSC0/XN   nl  0.5   0.15  1 1  G0      CONN0N  TOP     VSS
+  XSC0/XP   pl  1     0.35  1 1  G0      CONN0P  TOP     HOLDV
+  XSH0/XN   nl  0.5   0.15  1 1  G0      HOLD0N  HOLDV   VSS
+  XSH0/XP   pl  1     0.35  1 1  G0      HOLD0P  HOLDV   HOLDV
+  XSC1a/XN  nl  0.5   0.15  1 1  G1      CONN1N  TOP     VSS
+  XSC1a/XP  pl  1     0.35  1 1  G1      CONN1P  TOP     HOLDV
+  XSC1b/XN  nl  0.5   0.15  1 1  G1      CONN1N  TOP     VSS
+  XSC1b/XP  pl  1     0.35  1 1  G1      CONN1P  TOP     HOLDV
+  XSH1a/XN  nl  0.5   0.15  1 1  G1      HOLD1N  HOLDV   VSS
+  XSH1a/XP  pl  1     0.35  1 1  G1      HOLD1P  HOLDV   HOLDV
+  XSH1b/XN  nl  0.5   0.15  1 1  G1      HOLD1N  HOLDV   VSS
+  XSH1b/XP  pl  1     0.35  1 1  G1      HOLD1P  HOLDV   HOLDV
+  XSC2a/XN  nl  0.5   0.15  1 1  G2      CONN2N  TOP     VSS
+  XSC2a/XP  pl  1     0.35  1 1  G2      CONN2P  TOP     HOLDV
+  XSC2b/XN  nl  0.5   0.15  1 1  G2      CONN2N  TOP     VSS
+  XSC2b/XP  pl  1     0.35  1 1  G2      CONN2P  TOP     HOLDV
+  XSC2c/XN  nl  0.5   0.15  1 1  G2      CONN2N  TOP     VSS
+  XSC2c/XP  pl  1     0.35  1 1  G2      CONN2P  TOP     HOLDV
+  XSC2d/XN  nl  0.5   0.15  1 1  G2      CONN2N  TOP     VSS
+  XSC2d/XP  pl  1     0.35  1 1  G2      CONN2P  TOP     HOLDV
+  XSH2a/XN  nl  0.5   0.15  1 1  G2      HOLD2N  HOLDV   VSS
+  XSH2a/XP  pl  1     0.35  1 1  G2      HOLD2P  HOLDV   HOLDV
+  XSH2b/XN  nl  0.5   0.15  1 1  G2      HOLD2N  HOLDV   VSS
+  XSH2b/XP  pl  1     0.35  1 1  G2      HOLD2P  HOLDV   HOLDV
+  XSH2c/XN  nl  0.5   0.15  1 1  G2      HOLD2N  HOLDV   VSS
+  XSH2c/XP  pl  1     0.35  1 1  G2      HOLD2P  HOLDV   HOLDV
+  XSH2d/XN  nl  0.5   0.15  1 1  G2      HOLD2N  HOLDV   VSS
+  XSH2d/XP  pl  1     0.35  1 1  G2      HOLD2P  HOLDV   HOLDV
+}
+
+# PLACEMENT
+# Rows from the bottom up. A name given n times is placed as n units, and ~NAME is a dummy of
+# one unit of NAME with every terminal on the rail.
+set olpf_rows(olpf_bank_switches) {
+  {XDC0/XN1 XDC0/XN2 XDH0/XN1 XDH0/XN2 XDC1/XN1 XDC1/XN2 XDH1/XN1 XDH1/XN2 XDC2/XN1 XDC2/XN2 XDH2/XN1 XDH2/XN2
+   XSC0/XN XSH0/XN XSC1a/XN XSC1b/XN XSH1a/XN XSH1b/XN XSC2a/XN XSC2b/XN XSC2c/XN XSC2d/XN XSH2a/XN XSH2b/XN XSH2c/XN XSH2d/XN}
+  {XDC0/XP1 XDC0/XP2 XDH0/XP1 XDH0/XP2 XDC1/XP1 XDC1/XP2 XDH1/XP1 XDH1/XP2 XDC2/XP1 XDC2/XP2 XDH2/XP1 XDH2/XP2
+   XSC0/XP XSH0/XP XSC1a/XP XSC1b/XP XSH1a/XP XSH1b/XP XSC2a/XP XSC2b/XP XSC2c/XP XSC2d/XP XSH2a/XP XSH2b/XP XSH2c/XP XSH2d/XP}
+}
+
+set olpf_rows(olpf_ota) {
+  {~XI1 XI1 XI2 XI2 XI1 XI2 XI1 XI1 XI2 ~XI1}
+  {XT1 XT2 XT3 XBN4 ~XCA XCA XCB ~XCA XBN1 XBN2 XBN3}
+  {~XNA XNA XNB XNB1 XNA1 ~XNA ~XNCA XNCA XNCB XNCB1 XNCA1 ~XNCA}
+  {~XPA XPA1 XPB2 XPA XPB XPA2 XPB1 ~XPA}
+  {~XPCA XPCA1 XPCB2 XPCA XPCB XPCA2 XPCB1 ~XPCA XBP1 XBP2 XBP3 XBP4 XBP5 XBP6}
+}
+
+set olpf_rows(olpf_ccii) {
+  {~xm1 xtn xm1 xzpn ~xm1 ~xu2 xu2 xznn xznn xu2 ~xu2}
+  {~xm1c xtnc xm1c xzpnc ~xm1c ~xu2c xu2c xznnc ~xu2c}
+  {~xm2 xtp xm2 xzpp xzpp xm2 xtp ~xm2 ~xu1 xu1 xznp xznp xu1 ~xu1}
+  {~xm2c xtpc xm2c xzppc ~xm2c ~xu1c xu1c xznpc ~xu1c}
+  {xd1a xd1b xd2a xnya xd2b xnyb xmn xnyc xd2c xnyd xd2d xd1c xd1d xnk}
+  {xe1a xpya xe1b xpyb xe1c xpyc}
+  {xpka xe2a xmp xe2b xpkb xe2c xpkc}
+  {xrefa xrefb xcbka xcbkb xcbkc xcbkd xcbke xcbkf xrefc xndc xfp xfg}
+  {xrcda xrcdb xrcdc xcbna xcbnb xcbnc xcbnd}
+  {xrcsa xrcsb xrcsc xrcsd xpdc xnsc xfn xfng xcbp}
+  {xnd1a xnd1b xnd1c xnd2a xnd2b xnd2c xfngka xfngkb xfngkc}
+  {xsn1a xsn1b xsn1c xsn2a xsn2b xsn2c xsn3a xsn3b xsn3c}
+  {xsn4a xsn4b xsn4c xsn5a xsn5b xsn5c xsn6a xsn6b xsn6c}
+  {xsn7a xsn7b xsn7c xsn8a xsn8b xsn8c xsa1a xsa1b xsa1c}
+  {xsa2a xsa2b xsa2c xsa3a xsa3b xsa3c xbn1a xbn1b xbn1c}
+  {xbn2a xbn2b xbn2c xfgka xfgkb xfgkc}
+  {xpd1a xpd1b xpd2a xpd2b xpd3a xpd3b xpd4a xpd4b xpd5a xpd5b}
+  {xpd6a xpd6b xpd7a xpd7b xpd8a xpd8b xpd9a xpd9b xpd10a xpd10b}
+  {xpd11a xpd11b xpd12a xpd12b xns1a xns1b xns2a xns2b xcbsa xcbsb}
+  {xsb1a xsb1b xsb2a xsb2b xsb3a xsb3b xsb4a xsb4b xfngs1a xfngs1b}
+  {xsp1a xsp1b xsp2a xsp2b xsp3a xsp3b xsp4a xsp4b xsp5a xsp5b}
+  {xsp6a xsp6b xbp1a xbp1b xbp2a xbp2b xfgsa xfgsb}
+}
+
+# BLOCK PORTS
+# Each block port and the core net it lands on. The other nets of a block stay inside it.
+set olpf_ports(olpf_bank_switches) {TOP VC HOLDV VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2
+  HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 G0 G0 G1 G1 G2 G2 VDD VDD VSS VSS}
+set olpf_ports(olpf_ota) {INP VC INN VMID OUTP VOUT OUTN N1 VDD VDD VSS VSS NB NB}
+set olpf_ports(olpf_ccii) {Y N1 X X ZP VC ZN VOUT VDD VDD VSS VSS NB NB PB PB}
+set olpf_ports(olpf_core) {N1 N1 VOUT VOUT VMID VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2
+  HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 VDD VDD VSS VSS NB NB PB PB}
+
+# PASSIVE CELLS
+# layout/olpf_bank_rz.tcl and layout/olpf_r1.tcl draw these cells and give each pin's layer and box
+# in olpf_pins(CELL,PIN). They sit in the bottom row with their pins reached from above.
+set olpf_passives {
+  xcl_array olpf_bank_rz_array {TOP VC G0 G0 G1 G1 G2 G2 RET VMID}
+  xr1       olpf_r1            {A X B VOUT VSS VSS}
+}
+
+# DRAWING RULES
+# Lengths in nm. Magic's internal grid is 5 nm here.
+set gap 1400             ;# between cells, over the 1.27 um well spacing
+set strap_half 130       ;# metal2 straps, 0.26 um
+set track_pitch 800      ;# metal3 tracks, 0.4 um wide
+set track_half 200
+set spine_pitch 1000     ;# metal2 spine columns at the left, 0.4 um wide
+set sensitive {N1 VC VOUT X}
+array set model {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
+
+proc rect {layer x0 y0 x1 y1} {
+  box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
+  paint $layer
+}
+
+proc square {layer x y half} {
+  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# DEVICE CELLS
+# One cell per type and size, from the kit's generator with its guard ring. Each terminal gets a
+# via1 at a point of its own (stripe tops, the gate bar's right end, the ring's left side), from
+# which a metal2 strap runs up to the channel. Stripes alternate S, D, S from the left.
+proc device_cell {type w l nf} {
+  global model cells
+  set name [string map {. p} "${type}_w${w}_l${l}_f${nf}"]
+  if {[info exists cells($name)]} {return $name}
+  load $name -silent
+  box values 0 0 0 0
+  set generator sky130::sky130_fd_pr__$model($type)
+  ${generator}_draw [dict merge [${generator}_defaults] [list w $w l $l nf $nf]]
+
+  set ring [lmap v [property FIXED_BBOX] {expr {$v * 5}}]
+  set width [expr {round($w * 1000)}]
+  set pitch [expr {round($l * 1000) + 290}]
+  set top [expr {$width / 2}]
+  set straps {}
+
+  # source and drain
+  for {set k 0} {$k <= $nf} {incr k} {
+    set x [expr {(2 * $k - $nf) * $pitch / 2}]
+    rect metal1 [expr {$x - 130}] [expr {$top - 320}] [expr {$x + 130}] $top
+    rect via1 [expr {$x - 130}] [expr {$top - 290}] [expr {$x + 130}] [expr {$top - 30}]
+    lappend straps [expr {$k % 2 ? "D" : "S"}] $x [expr {$top - 320}]
+  }
+
+  # gate bars over the poly contacts
+  # The bottom bar only gives the short devices' bottom contacts their minimum metal1 area.
+  set xg [expr {[lindex $ring 2] + 600}]
+  set yg [expr {$top + 275}]
+  rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {$top + 160}] [expr {$xg + 160}] [expr {$top + 390}]
+  rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {-$top - 390}] [expr {$xg + 160}] [expr {-$top - 160}]
+  square metal1 $xg $yg 160
+  square via1 $xg $yg 130
+  lappend straps G $xg [expr {$yg - 160}]
+
+  # body on the ring
+  set xb [lindex $ring 0]
+  square metal1 $xb 0 160
+  square mcon $xb 0 85
+  square via1 $xb 0 130
+  lappend straps B $xb -160
+
+  select top cell
+  set cells($name) [list [lmap v [box values] {expr {$v * 5}}] $straps]
+  return $name
+}
+
+# ROWS AND CHANNELS
+# Every row has a channel above it, one metal3 track per net. Straps go straight up from their via
+# to their net's track, so within a row no two straps share an x. The sensitive nets take the tracks
+# next to the row, then a VSS track over the whole width shields them from the rest, and VDD lies
+# farthest away.
+proc place {cell instance x y} {
+  box values 0 0 0 0
+  getcell $cell child 0 0 parent [expr {$x / 5}] [expr {$y / 5}]
+  identify [string map {/ _} $instance]
+}
+
+proc by_track {a b} {
+  set order [expr {[track_order $a] - [track_order $b]}]
+  if {$order != 0} {return $order}
+  return [string compare $a $b]
+}
+
+proc track_order {net} {
+  global sensitive
+  if {$net in $sensitive} {return 0}
+  if {$net eq "VSS"} {return 1}
+  if {$net eq "VDD"} {return 3}
+  return 2
+}
+
+proc add_channel {straps right row_top} {
+  global rows y_next track_pitch
+  set nets [lsort -unique [list VSS {*}[lmap {net x y} $straps {set net}]]]
+  set y [expr {$row_top + 600 + $track_pitch / 2}]
+  set tracks {}
+  foreach net [lsort -command by_track $nets] {
+    dict set tracks $net $y
+    incr y $track_pitch
+  }
+  set y_next [expr {$y + 600}]
+  lappend rows [list $right $straps $tracks]
+}
+
+proc add_row {entries} {
+  global y_next gap cells
+  set x 0
+  set straps {}
+  set top $y_next
+  foreach entry $entries {
+    lassign $entry cell instance nets
+    lassign $cells($cell) bbox terminals
+    lassign $bbox x0 y0 x1 y1
+    set ox [expr {$x - $x0}]
+    set oy [expr {$y_next - $y0}]
+    place $cell $instance $ox $oy
+    foreach {terminal tx ty} $terminals {
+      lappend straps [dict get $nets $terminal] [expr {$ox + $tx}] [expr {$oy + $ty}]
+    }
+    set x [expr {$x + $x1 - $x0 + $gap}]
+    set top [expr {max($top, $y_next + $y1 - $y0)}]
+  }
+  add_channel $straps [expr {$x - $gap}] $top
+}
+
+# BLOCK ROWS
+# The table and the rows of a block become row entries: cell, instance and the core net of each
+# terminal. A block net that is no port gets the block's name in front.
+proc block_rows {block} {
+  global olpf_devices olpf_rows olpf_ports
+  set ports [dict create {*}$olpf_ports($block)]
+  foreach line [split [string trim $olpf_devices($block)] \n] {
+    lassign $line name type w l units nf
+    set device($name) $line
+    set placed($name) 0
+  }
+  set dummies 0
+  set result {}
+  foreach row $olpf_rows($block) {
+    set entries {}
+    foreach item $row {
+      set name [string trimleft $item ~]
+      lassign $device($name) name type w l units nf d g s b
+      set cell [device_cell $type [format %g [expr {double($w) / ($units * $nf)}]] $l $nf]
+      if {[string index $item 0] eq "~"} {
+        set rail [expr {[string match n* $type] ? "VSS" : "VDD"}]
+        set nets [dict create D $rail G $rail S $rail B $rail]
+        set instance "$block/dummy[incr dummies]"
+      } else {
+        set nets {}
+        foreach terminal {D G S B} net [list $d $g $s $b] {
+          dict set nets $terminal [expr {[dict exists $ports $net] ? [dict get $ports $net] : "$block/$net"}]
+        }
+        set instance $name
+        if {$units > 1} {append instance "_[incr placed($name)]"} else {incr placed($name)}
+      }
+      lappend entries [list $cell $instance $nets]
+    }
+    lappend result $entries
+  }
+  foreach name [array names device] {
+    if {$placed($name) != [lindex $device($name) 4]} {
+      error "$block: $name is placed $placed($name) times for [lindex $device($name) 4] units"
+    }
+  }
+  return $result
+}
+
+# PASSIVE ROW
+# A pin is brought up to metal2 where it lies, and its strap runs up from there.
+proc pin_via {layer x y} {
+  switch -- $layer {
+    metal2 - m2 {return $y}
+    metal1 - m1 {}
+    locali - li - li1 {square mcon $x $y 85}
+    metal3 - m3 {
+      square metal3 $x $y 200
+      square via2 $x $y 140
+      rect metal2 [expr {$x - 140}] [expr {$y - 185}] [expr {$x + 140}] [expr {$y + 185}]
+      return [expr {$y - 185}]
+    }
+    metal4 - m4 {
+      square metal4 $x $y 200
+      square via3 $x $y 160
+      square metal3 $x $y 200
+      square via2 $x $y 140
+      rect metal2 [expr {$x - 140}] [expr {$y - 185}] [expr {$x + 140}] [expr {$y + 185}]
+      return [expr {$y - 185}]
+    }
+    default {error "pin on $layer"}
+  }
+  square metal1 $x $y 160
+  square via1 $x $y 130
+  return [expr {$y - 160}]
+}
+
+proc add_passive_row {} {
+  global olpf_passives olpf_pins y_next gap passive_bbox
+  set x 0
+  set straps {}
+  set top $y_next
+  foreach {instance cell pins} $olpf_passives {
+    if {![info exists passive_bbox($cell)]} continue
+    lassign $passive_bbox($cell) x0 y0 x1 y1
+    set ox [expr {$x - $x0}]
+    set oy [expr {$y_next - $y0}]
+    place $cell $instance $ox $oy
+    foreach {pin net} $pins {
+      lassign $olpf_pins($cell,$pin) layer px0 py0 px1 py1
+      set px [expr {$ox + round(500 * ($px0 + $px1) / 5) * 5}]
+      set py [expr {$oy + round(500 * ($py0 + $py1) / 5) * 5}]
+      lappend straps $net $px [pin_via $layer $px $py]
+    }
+    set x [expr {$x + $x1 - $x0 + $gap}]
+    set top [expr {max($top, $y_next + $y1 - $y0)}]
+  }
+  if {$straps ne {}} {add_channel $straps [expr {$x - $gap}] $top}
+}
+
+# WIRING
+# Tracks of a net found in more than one channel, and of every port, run left to a metal2 spine
+# column of their own. Sensitive columns lie next to the rows and VDD's farthest out.
+proc wire {ports} {
+  global rows spine_pitch track_half strap_half
+  set channels [dict create]
+  foreach row $rows {
+    dict for {net y} [lindex $row 2] {dict lappend channels $net $y}
+  }
+  set spine {}
+  dict for {net ys} $channels {
+    if {[llength $ys] > 1 || $net in [dict values $ports]} {lappend spine $net}
+  }
+  set column [dict create]
+  set x -2000
+  foreach net [lsort -command by_track $spine] {
+    dict set column $net $x
+    incr x -$spine_pitch
+  }
+
+  foreach row $rows {
+    lassign $row right straps tracks
+    dict for {net y} $tracks {
+      set xs [lmap {n sx sy} $straps {if {$n ne $net} continue; set sx}]
+      if {[dict exists $column $net]} {lappend xs [dict get $column $net]}
+      if {$net eq "VSS"} {lappend xs $right}
+      rect metal3 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 300}] [expr {$y - $track_half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 300}] [expr {$y + $track_half}]
+    }
+    foreach {net sx sy} $straps {
+      set y [dict get $tracks $net]
+      rect metal2 [expr {$sx - $strap_half}] $sy [expr {$sx + $strap_half}] [expr {$y + 185}]
+      rect metal2 [expr {$sx - 140}] [expr {$y - 185}] [expr {$sx + 140}] [expr {$y + 185}]
+      square via2 $sx $y 140
+    }
+  }
+
+  dict for {net x} $column {
+    set ys [dict get $channels $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 1400}]
+    rect metal2 [expr {$x - 200}] $low [expr {$x + 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+    foreach y $ys {square via2 $x $y 140}
+  }
+
+  # port labels at the foot of each column
+  set index 0
+  foreach {port net} $ports {
+    set x [dict get $column $net]
+    set low [expr {[tcl::mathfunc::min {*}[dict get $channels $net]] - 1400}]
+    rect metal2 [expr {$x - 200}] $low [expr {$x + 200}] [expr {$low + 400}]
+    label $port c metal2
+    port make [incr index]
+  }
+}
+
+# ASSEMBLY
+if {$olpf_top eq "olpf_core"} {
+  foreach script {layout/olpf_bank_rz.tcl layout/olpf_r1.tcl} {
+    if {[file exists $script]} {source $script}
+  }
+  foreach {instance cell pins} $olpf_passives {
+    if {[info exists olpf_pins($cell,[lindex $pins 0])]} {
+      load $cell
+      select top cell
+      set passive_bbox($cell) [lmap v [box values] {expr {$v * 5}}]
+    }
+  }
+  set blocks {olpf_bank_switches olpf_ota olpf_ccii}
+} else {
+  set blocks [list $olpf_top]
+  set olpf_ports($olpf_top) [concat {*}[lmap {port net} $olpf_ports($olpf_top) {list $port $port}]]
+}
+
+set block_entries {}
+foreach block $blocks {lappend block_entries {*}[block_rows $block]}
+
+load $olpf_top -silent
+set rows {}
+set y_next 0
+
+# The C_L array and R1 take the bottom row. Until their scripts land the row stays empty, and
+# their pins' nets (VC, G0 to G2, VMID, X, VOUT) end on the spine and the channels above.
+if {$olpf_top eq "olpf_core"} {add_passive_row}
+foreach entries $block_entries {add_row $entries}
+wire $olpf_ports($olpf_top)
+
+file mkdir build/layout
+select top cell
+gds write build/layout/$olpf_top.gds
+quit -noprompt
