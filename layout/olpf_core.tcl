@@ -345,10 +345,10 @@ set olpf_ports(olpf_core) {N1 N1 VOUT VOUT VMID VMID CONN0 CONN0 CONN1 CONN1 CON
 
 # PASSIVE CELLS
 # layout/olpf_bank_rz.tcl and layout/olpf_r1.tcl draw these cells and give each pin's layer and box
-# in olpf_pins(CELL,PIN). They sit in the bottom row with their pins reached from above.
+# in olpf_pins(CELL,PIN), in um. The body of R1 is the substrate, tied by the VSS taps.
 set olpf_passives {
   xcl_array olpf_bank_rz_array {TOP VC G0 G0 G1 G1 G2 G2 RET VMID}
-  xr1       olpf_r1            {A X B VOUT VSS VSS}
+  xr1       olpf_r1            {A X B VOUT}
 }
 
 # DRAWING RULES
@@ -522,54 +522,51 @@ proc block_rows {block} {
 }
 
 # PASSIVE ROW
-# A pin is brought up to metal2 where it lies, and its strap runs up from there.
+# The passive cells expose their pins on their bottom edge, so they take the top row over a channel
+# of their own and their straps run down. A pin is brought to metal2 where it lies.
 proc pin_via {layer x y} {
   switch -- $layer {
-    metal2 - m2 {return $y}
-    metal1 - m1 {}
-    locali - li - li1 {square mcon $x $y 85}
+    metal2 - m2 {}
     metal3 - m3 {
       square metal3 $x $y 200
       square via2 $x $y 140
       rect metal2 [expr {$x - 140}] [expr {$y - 185}] [expr {$x + 140}] [expr {$y + 185}]
-      return [expr {$y - 185}]
     }
-    metal4 - m4 {
-      square metal4 $x $y 200
-      square via3 $x $y 160
-      square metal3 $x $y 200
-      square via2 $x $y 140
-      rect metal2 [expr {$x - 140}] [expr {$y - 185}] [expr {$x + 140}] [expr {$y + 185}]
-      return [expr {$y - 185}]
-    }
-    default {error "pin on $layer"}
+    default {error "no via from a pin on $layer"}
   }
-  square metal1 $x $y 160
-  square via1 $x $y 130
-  return [expr {$y - 160}]
 }
 
 proc add_passive_row {} {
-  global olpf_passives olpf_pins y_next gap passive_bbox
+  global olpf_passives olpf_pins y_next gap passive_bbox rows
   set x 0
+  set placed {}
   set straps {}
-  set top $y_next
   foreach {instance cell pins} $olpf_passives {
     if {![info exists passive_bbox($cell)]} continue
     lassign $passive_bbox($cell) x0 y0 x1 y1
-    set ox [expr {$x - $x0}]
+    lappend placed $instance $cell [expr {$x - $x0}] $y0 $pins
+    foreach {pin net} $pins {
+      lassign $olpf_pins($cell,$pin) layer px0 py0 px1 py1
+      lappend straps $net [expr {$x - $x0 + round(500 * ($px0 + $px1) / 5) * 5}] 0
+    }
+    set x [expr {$x + $x1 - $x0 + $gap}]
+  }
+  if {$placed eq {}} return
+  add_channel $straps [expr {$x - $gap}] $y_next
+
+  set straps {}
+  foreach {instance cell ox y0 pins} $placed {
     set oy [expr {$y_next - $y0}]
     place $cell $instance $ox $oy
     foreach {pin net} $pins {
       lassign $olpf_pins($cell,$pin) layer px0 py0 px1 py1
       set px [expr {$ox + round(500 * ($px0 + $px1) / 5) * 5}]
       set py [expr {$oy + round(500 * ($py0 + $py1) / 5) * 5}]
-      lappend straps $net $px [pin_via $layer $px $py]
+      pin_via $layer $px $py
+      lappend straps $net $px $py
     }
-    set x [expr {$x + $x1 - $x0 + $gap}]
-    set top [expr {max($top, $y_next + $y1 - $y0)}]
   }
-  if {$straps ne {}} {add_channel $straps [expr {$x - $gap}] $top}
+  lset rows end 1 $straps
 }
 
 # WIRING
@@ -603,7 +600,7 @@ proc wire {ports} {
     }
     foreach {net sx sy} $straps {
       set y [dict get $tracks $net]
-      rect metal2 [expr {$sx - $strap_half}] $sy [expr {$sx + $strap_half}] [expr {$y + 185}]
+      rect metal2 [expr {$sx - $strap_half}] [expr {min($sy, $y - 185)}] [expr {$sx + $strap_half}] [expr {max($sy, $y + 185)}]
       rect metal2 [expr {$sx - 140}] [expr {$y - 185}] [expr {$sx + 140}] [expr {$y + 185}]
       square via2 $sx $y 140
     }
@@ -652,10 +649,11 @@ load $olpf_top -silent
 set rows {}
 set y_next 0
 
-# The C_L array and R1 take the bottom row. Until their scripts land the row stays empty, and
-# their pins' nets (VC, G0 to G2, VMID, X, VOUT) end on the spine and the channels above.
-if {$olpf_top eq "olpf_core"} {add_passive_row}
 foreach entries $block_entries {add_row $entries}
+
+# The C_L array and R1 take the top row. Without their scripts the row stays empty, and the nets
+# of their pins (VC, G0 to G2, VMID, X, VOUT) end on the spine.
+if {$olpf_top eq "olpf_core"} {add_passive_row}
 wire $olpf_ports($olpf_top)
 
 file mkdir build/layout
