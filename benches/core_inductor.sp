@@ -37,7 +37,7 @@ foreach k 0 1 2 3 4 5 6 7
   set f_nominal = "$&f_nominal"
   ac lin 1 $f_nominal $f_nominal
   let phase_deg = vp(n1) * 180 / pi
-  let inductance_h = vm(n1) / (2 * pi * frequency)
+  let inductance_h = vm(n1) / (2 * pi * real(frequency))
   print phase_deg inductance_h
 end
 .endc

@@ -1,7 +1,4 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/olpf_core.tcl
-# Set olpf_top to olpf_ota, olpf_ccii or olpf_bank_switches before sourcing to draw that block alone.
-
+# A caller may set olpf_top to olpf_ota, olpf_ccii or olpf_bank_switches to draw that block alone.
 if {![info exists olpf_top]} {set olpf_top olpf_core}
 snap internal
 
@@ -358,7 +355,7 @@ set strap_half 130       ;# metal2 straps, 0.26 um
 set track_pitch 800      ;# metal3 tracks, 0.4 um wide
 set track_half 200
 set spine_pitch 1000     ;# metal2 spine columns at the left, 0.4 um wide
-set sensitive {N1 VC VOUT X}
+set sensitive {N1 VC VOUT X}   ;# N1, VC and VOUT may take at most 20 fF from VDD
 array set model {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
 
 proc rect {layer x0 y0 x1 y1} {
