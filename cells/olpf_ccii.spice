@@ -192,20 +192,22 @@ xfgkb fgk_1 nbias fgk_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=
 xfgkc fgk_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N MIRROR
+* The Z+ copies are sized for matching. Their delay, about 0.45 us at tt with the p side, is
+* cancelled by R_z in the C_L bank, so only the slow, cold headroom limits them.
 xm1c dn ncas cn1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode in the diode branch
-xm1 cn1 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; small for speed, sets the n fold pole
+xm1 cn1 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; W/L 0.03, moderate inversion and area for the Z+ match
 xzpnc ZP ncas cn2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps ZP off the copy
-xzpn cn2 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; copy of xm1
+xzpn cn2 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; copy of xm1
 xtnc tp ncas cn3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode
-xtn cn3 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; copy of xm1 into the turnaround
+xtn cn3 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; copy of xm1 into the turnaround
 
 * P MIRROR
 xm2c dp pcas cp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch
-xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; W/L 6.7 keeps dp high at slow, area trades Z+ offset against the dp pole
+xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; W/L 10 keeps dp high at slow, area for the Z+ match
 xzppc ZP pcas cp2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps ZP off the copy
-xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; copy of xm2
+xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; copy of xm2
 xtpc tn pcas cp3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1.05 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; copy of xm2 into the turnaround
+xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; copy of xm2 into the turnaround
 
 * ZN TURNAROUNDS
 xu1c tp pcas cp4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch
