@@ -38,8 +38,9 @@ datasheet: response
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI.
-CROSSING_BENCHES := startup ccii_dc ccii_headroom ota_dc bank_ron vmid_loop response
-CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_fast_passives fast_slow_passives typical_hot_high_supply
+CROSSING_BENCHES := startup ccii_dc ccii_headroom ota_dc bank_ron vmid_loop response psr
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_fast_passives fast_slow_passives typical_hot_high_supply \
+  slow_fast_cold fast_slow_cold fast_cold_low_supply
 
 crossings: build
 	mkdir -p build/crossings

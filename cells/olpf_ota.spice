@@ -29,19 +29,19 @@ XT3 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=
 * load at any output voltage. The mirrors are sized for the output match, since R_z in the C_L
 * bank cancels their delay. They keep the W/L of the fast first cut, so the DA and GA levels
 * and the input cascode headroom at slow stay where they were.
-XPA SA DA VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; area for the output match, W/L as before for the DA level
+XPA SA DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; area for the output match, W/L as before for the DA level
 XPCA DA VCP SA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion, low VSG
-XPA1 SA1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 1:1 copy of XPA to OUTP
+XPA1 SA1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 1:1 copy of XPA to OUTP
 XPCA1 OUTP VCP SA1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
-XPA2 SA2 DA VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 1:1 copy of XPA to mirror A
+XPA2 SA2 DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 1:1 copy of XPA to mirror A
 XPCA2 GA VCP SA2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
 
 * PMOS LOAD AND COPIES, SIDE B
-XPB SB DB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; as XPA
+XPB SB DB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; as XPA
 XPCB DB VCP SB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
-XPB1 SB1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 1:1 copy of XPB to OUTN
+XPB1 SB1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 1:1 copy of XPB to OUTN
 XPCB1 OUTN VCP SB1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
-XPB2 SB2 DB VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 1:1 copy of XPB to mirror B
+XPB2 SB2 DB VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 1:1 copy of XPB to mirror B
 XPCB2 GB VCP SB2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
 
 * NMOS MIRROR A TO OUTN
