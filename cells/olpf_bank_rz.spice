@@ -1,11 +1,11 @@
-.subckt olpf_bank_rz TOP RET HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS trim_pf=0 rz_l=46 rz_fixed_l=52.4
+.subckt olpf_bank_rz TOP RET HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS trim_pf=0 rz_l=41 rz_fixed_l=46.7
 
 * SWITCHES
 XSW TOP HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 G0 G1 G2 VDD VSS olpf_bank_switches
 
 * UNITS WITH R_Z
 * R_z in series with every unit gives each code the same zero at 1/(2 pi R_z Cu), which cancels
-* the loop delay of the Z+ copy and the OTA (about 0.53 us at tt). The fixed unit gets a longer
+* the loop delay of the Z+ copy and the OTA (about 0.47 us at tt). The fixed unit gets a longer
 * R_z, because the parasitic at TOP sits outside every R_z. Switches and units are those of olpf_bank.
 XZ0 TOP P0 VSS sky130_fd_pr__res_high_po_0p35 l={rz_fixed_l} ; fixed unit
 XU0 P0 RET olpf_bank_unit trim_pf={trim_pf}

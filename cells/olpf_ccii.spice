@@ -192,7 +192,7 @@ xfgkb fgk_1 nbias fgk_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=
 xfgkc fgk_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N MIRROR
-* The Z+ copies are sized for matching. Their delay, about 0.45 us at tt with the p side, is
+* The Z+ copies are sized for matching. Their delay, about 0.4 us at tt with the p side, is
 * cancelled by R_z in the C_L bank, so only the slow, cold headroom limits them.
 xm1c dn ncas cn1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode in the diode branch
 xm1 cn1 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; W/L 0.03, moderate inversion and area for the Z+ match
@@ -203,11 +203,11 @@ xtn cn3 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 
 
 * P MIRROR
 xm2c dp pcas cp1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch
-xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; W/L 10 keeps dp high at slow, area for the Z+ match
+xm2 cp1 dp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; W/L 40 keeps dp high for xfp when cold, area for the Z+ match
 xzppc ZP pcas cp2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps ZP off the copy
-xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; copy of xm2
+xzpp cp2 dp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; copy of xm2
 xtpc tn pcas cp3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode
-xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; copy of xm2 into the turnaround
+xtp cp3 dp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; copy of xm2 into the turnaround
 
 * ZN TURNAROUNDS
 xu1c tp pcas cp4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode in the diode branch

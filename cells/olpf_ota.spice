@@ -27,9 +27,10 @@ XT3 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=
 * PMOS LOAD AND COPIES, SIDE A
 * Low-voltage cascode mirrors hold every main device at the same VSD, so the copies track the
 * load at any output voltage. The mirrors are sized for the output match, since R_z in the C_L
-* bank cancels their delay. They keep the W/L of the fast first cut, so the DA and GA levels
-* and the input cascode headroom at slow stay where they were.
-XPA SA DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; area for the output match, W/L as before for the DA level
+* bank cancels their delay. The P devices run in weak inversion at W/L 11, since a strongly
+* inverted load put DA so low when cold that the input cascode fell into triode and VDD reached
+* INP through the pair.
+XPA SA DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; weak inversion keeps DA high, area for the output match
 XPCA DA VCP SA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion, low VSG
 XPA1 SA1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 1:1 copy of XPA to OUTP
 XPCA1 OUTP VCP SA1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPCA
