@@ -77,7 +77,7 @@ Each entry is a failure met while building the olpf, with its cause and the fix.
 
 ## Offset across the inductor
 
-The offset row (sigma at most 2.5 mV) is missed after three attempts. A per-device sensitivity run at
+The first cut missed the offset row (sigma at most 2.5 mV) after three attempts. A per-device sensitivity run at
 tt put almost all of the Z+ imbalance in the Z+ mirrors, and for a mirror node at a fixed pole the
 current sigma depends only on the device type and that pole. The Z+ delay must stay near 0.1 us for
 the code 0 corner, which sets the pole.
@@ -89,8 +89,37 @@ the code 0 corner, which sets the pole.
 | as above, Z+ pfet mirror twice the area | 0.11 us | 0.81 mV | 5.05 nA | 5.32 mV |
 
 Reaching 1.7 nA at this delay would need about 12 times the mirror area, which costs about 1 us.
-Options left for later work: a lower fold current (limited by the peak I_X), a slow precise Z+ path
-beside the fast one, or a trim, which the specification's row excludes (untrimmed).
+
+### With the loop delay cancelled
+
+R_z in series with every C_L unit now cancels the delay of the Z+ copy and the OTA, so their
+mirrors are sized for matching instead. A mismatch run of the CCII bench alone at tt put 6.2 nA of
+the 6.3 nA Z+ sigma in the six Z+ copy mirror devices, so only they and the OTA load mirrors were
+resized. The Z+ delay below is the phase of Z+ against X at 50 kHz (ccii_dc, tt), and R_z was set
+each time from an inductor two-port (N1 fed by an AC current, VOUT held) until codes 0 and 7 read
+90 deg at 40 kHz. The offset figures are `signoff sim signoff/olpf.toml offset --samples 30`.
+
+| attempt | Z+ and OTA mirrors | Z+ delay, OTA delay | R_z (rz_l) | offset sigma tt / slow / fast | VOUT - VIN sigma, tt |
+|---|---|---|---|---|---|
+| 1 | n 0.6/20, p 24/3.6, OTA p 3.5/6, n 1.9/11 | 0.46 us, 0.105 us | not tuned | not run (headroom 95.9 mV at slow) | not run |
+| 2 | p 30/3, rest as 1 | 0.46 us, 0.105 us | 46 um, 0.53 us | 1.87 / 1.74 / 2.02 mV | 6.68 mV |
+| 3 | OTA p 22/2, rest as 2 | 0.46 us, 0.108 us | 46 um | not rerun (CCII unchanged) | not rerun |
+| 4 | p 60/1.5, rest as 3 | 0.40 us, 0.108 us | 41 um, 0.47 us | see the crossings note and below | see below |
+
+- **Z+ p mirror at W/L 6.7 and 86 um2 (attempt 1).** The longer device has a higher threshold, so
+  dp fell and xfp kept 95.9 mV of headroom at slow against 100 mV. Fix: W/L 10 (attempt 2).
+- **Strongly inverted OTA load (attempt 2).** At L = 6 um the load VSG rose 55 mV at sf, 1.62 V,
+  -40 C, the input cascode fell to 9 mV of VDS, the pair drain followed VDD and 36 fF of VDD reached
+  INP. psr_100k read 38.7 dB there. Fix: the load at W/L 11 in weak inversion (attempt 3), 1.3 fF
+  and 41.1 dB, with the same output match (14.9 nA sigma of the summed output error).
+- **xfp in triode at fs, 1.62 V, -40 C.** The fold headroom there read -51 mV with the p mirror at
+  L = 3 um (-40 mV before revision 2). Fix: W/L 40 at L = 1.5 um (attempt 4), +18 mV. The
+  Z+ sigma rose from 2.24 to 2.35 nA in the CCII bench and the delay fell to 0.40 us.
+- **The Z- copy is slow as well.** It shares dn and dp with Z+, and its 0.5 us delay puts a current
+  of about tau/R1eff times the inductor voltage into VOUT, which acts as 0.5 pF of extra C_S. It
+  pulled code 0 down by 2% at tt. Fix: the C_S fixed-unit trim grew from 1.1 to 1.7 pF.
+
+A lower fold current was kept in reserve and not needed.
 
 ## OTA and bank
 
