@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/olpf_ctrl.sv
 VVP := build/rtl/olpf_ctrl.vvp
 
-.PHONY: all setup build layout sim response datasheet crossings signoff test clean
+.PHONY: all setup build layout layout_plot sim response datasheet crossings signoff test clean
 
 all: build
 
@@ -35,11 +35,16 @@ $(CORE_GDS): $(wildcard layout/*.tcl)
 	$(MAGIC) layout/olpf_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout.log; echo "no GDS written"; exit 1; }
 
+# LAYOUT PLOT
+layout_plot: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(CORE_GDS) doc/plots/olpf_core_layout.png \
+	  --title "make layout, olpf_core at commit $$(git rev-parse --short HEAD)"
+
 # ONE BENCH AT ONE CORNER
-sim: build
+sim: build layout
 	signoff sim signoff/olpf.toml $(BENCH) --corner $(CORNER)
 
-response: build
+response: build layout
 	signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
 
 # DATASHEET PLOT
@@ -48,7 +53,7 @@ RESPONSE_RUN := build/signoff/olpf.sim.response/spec/response/tt_vin_ofs_0.0
 
 datasheet: response
 	python3 scripts/plot_response.py $(RESPONSE_RUN) doc/plots/response_tt.png \
-	  --title "signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 (schematic)"
+	  --title "signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 (extracted core)"
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI.
