@@ -4,7 +4,7 @@
 * Every source and sink is a P or N unit at Ib/6 in moderate inversion, with its drain
 * held near the voltage its copies see, since a 0.5 V spread moved the unit current by
 * several percent. Units longer than the 20 um model limit are split in series.
-xrefc pbias rcas refd VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, keeps VDD off the reference
+xrefc pbias rcas refd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, keeps VDD off the reference and is narrow so that refd sits low under pbias
 xrefa refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two NB units sink 2 Ib, so pbias slews in about 100 us at slow
 xrefb refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The reference cascode takes its gate from PB, never from pbias, so the reference has no
@@ -16,7 +16,7 @@ xrcsd rcs_3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xrcda rcas rcas rcd_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long lvt diode, puts the NB units about 0.25 V off VSS
 xrcdb rcd_1 rcas rcd_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrcdc rcd_2 rcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdc pbias pcas pdrain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the diode drain where the sources sit
+xpdc pbias pcas pdrain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the diode drain where the sources sit
 xpd1a pdrain pbias pd1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twelve P units, 13/30 in two pieces, Ib/6 each at IC near 1.5
 xpd1b pd1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd2a pdrain pbias pd2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -82,10 +82,10 @@ xsb3a ngate pbias sb3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd
 xsb3b sb3_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsb4a ngate pbias sb4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsb4b sb4_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xd1a ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W/L 20 keeps VGS low at slow, area 20 for matching
-xd1b ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd1c ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd1d ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd1a ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; W/L 40 keeps ngate off VDD at slow with low passives
+xd1b ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd1c ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd1d ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd2a nmid nmid nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pairs with the follower at nlow
 xd2b nmid nmid nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd2c nmid nmid nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -94,7 +94,7 @@ xnya nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xnyb nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnyc nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnyd nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnk VDD ngate nyd VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; same density as xmn, puts nyd at X
+xnk VDD ngate nyd VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; same density as xmn, puts nyd at X
 xsn1a nlow nbias sn1_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight N units, follower plus chain
 xsn1b sn1_1 nbias sn1_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn1c sn1_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,7 +158,7 @@ xsa3b sa3_1 nbias sa3_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=
 xsa3c sa3_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * X STAGE
-xmn foldn ngate X VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one quarter of the xd1 group, Iq = Ib/6
+xmn foldn ngate X VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one quarter of the xd1 group, Iq = Ib/6
 xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; one third of the xe2 group, Iq = Ib/6
 
 * FOLDS

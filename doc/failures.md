@@ -97,14 +97,16 @@ mirrors are sized for matching instead. A mismatch run of the CCII bench alone a
 the 6.3 nA Z+ sigma in the six Z+ copy mirror devices, so only they and the OTA load mirrors were
 resized. The Z+ delay below is the phase of Z+ against X at 50 kHz (ccii_dc, tt), and R_z was set
 each time from an inductor two-port (N1 fed by an AC current, VOUT held) until codes 0 and 7 read
-90 deg at 40 kHz. The offset figures are `signoff sim signoff/olpf.toml offset --samples 30`.
+90 deg at 40 kHz. The offset figures are `signoff sim signoff/olpf.toml offset --schematic
+--samples 30 --corner C` with the default seed.
 
 | attempt | Z+ and OTA mirrors | Z+ delay, OTA delay | R_z (rz_l) | offset sigma tt / slow / fast | VOUT - VIN sigma, tt |
 |---|---|---|---|---|---|
 | 1 | n 0.6/20, p 24/3.6, OTA p 3.5/6, n 1.9/11 | 0.46 us, 0.105 us | not tuned | not run (headroom 95.9 mV at slow) | not run |
 | 2 | p 30/3, rest as 1 | 0.46 us, 0.105 us | 46 um, 0.53 us | 1.87 / 1.74 / 2.02 mV | 6.68 mV |
 | 3 | OTA p 22/2, rest as 2 | 0.46 us, 0.108 us | 46 um | not rerun (CCII unchanged) | not rerun |
-| 4 | p 60/1.5, rest as 3 | 0.40 us, 0.108 us | 41 um, 0.47 us | see the crossings note and below | see below |
+| 4 | p 60/1.5, rest as 3 | 0.40 us, 0.108 us | 41 um, 0.47 us | 1.98 / 1.77 / 2.17 mV | 6.93 mV |
+| 4, headroom mend | as 4, n level shift and bias cascodes resized | 0.42 us, 0.108 us | 41 um | 1.94 / 1.72 / 2.14 mV | 6.92 mV |
 
 - **Z+ p mirror at W/L 6.7 and 86 um2 (attempt 1).** The longer device has a higher threshold, so
   dp fell and xfp kept 95.9 mV of headroom at slow against 100 mV. Fix: W/L 10 (attempt 2).
@@ -119,7 +121,20 @@ each time from an inductor two-port (N1 fed by an AC current, VOUT held) until c
   of about tau/R1eff times the inductor voltage into VOUT, which acts as 0.5 pF of extra C_S. It
   pulled code 0 down by 2% at tt. Fix: the C_S fixed-unit trim grew from 1.1 to 1.7 pF.
 
-A lower fold current was kept in reserve and not needed.
+Attempt 4 meets the offset row on the schematic at every corner, with 2.14 mV at fast as the worst.
+VOUT - VIN reads 6.92, 6.25 and 7.44 mV sigma at tt, slow and fast, inside the 8 mV of the plan. A
+lower fold current was kept in reserve and not needed.
+
+- **CCII headroom at slow with low passives.** ccii_headroom read 92.9 mV at ss, 1.62 V, -40 C with
+  low passives (`signoff sim sweeps/crossings.toml ccii_headroom --corner slow_fast_passives`). The
+  bias current is 0.39 uA there against 0.29 uA with high passives, and the n level-shift diodes
+  xd1 in weak inversion need about 18 mV more gate voltage for it. ngate then sat 173 mV under VDD,
+  which left the P units into ngate and foldn 92.9 and 94.7 mV over 4 UT. Fix: xd1, xmn and xnk
+  twice as wide, so every density of the n chain is kept and V_XY holds. The next limits were the
+  reference cascode xrefc (106 mV), narrowed to W 2 so that refd sits lower, and at high passives
+  the pbias diode stack under xpdc (106 mV), whose cascode was widened to W 4. The row reads 118.5 mV
+  at slow (100.7 before) and 110.9 mV at slow_fast_passives. The Z+ delay rose from 0.40 to 0.42 us
+  at tt, well inside the 0.2 us residual budget, so R_z was kept.
 
 ## OTA and bank
 
