@@ -1,8 +1,7 @@
 # Crossings of the ranges
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's ranges,
-with `make crossings` (`signoff sim sweeps/crossings.toml BENCH --corner CORNER`, schematic, no
-mismatch). The corners are:
+on the schematic and without mismatch. The corners are those of `sweeps/crossings.toml`:
 
 | corner | process | VDD | temperature | passives |
 |---|---|---|---|---|
@@ -11,44 +10,69 @@ mismatch). The corners are:
 | slow_fast_passives | ss | 1.62 V | -40 C | low |
 | fast_slow_passives | ff | 1.98 V | 85 C | high |
 | typical_hot_high_supply | tt | 1.98 V | 85 C | typical |
+| slow_fast_cold | sf | 1.62 V | -40 C | typical |
+| fast_slow_cold | fs | 1.62 V | -40 C | typical |
+| fast_cold_low_supply | ff | 1.62 V | -40 C | low |
 
-The figures below come from the cells of the commit that adds this note. startup, ota_dc and
-bank_ron were run with the present olpf_bias, olpf_ota and olpf_bank; the CCII benches, vmid_loop and
-response with the present olpf_ccii (third attempt).
+`make crossings` runs every bench at every corner, one at a time. The figures below were taken with
+the same configuration, several benches and corners to a call:
+
+```
+signoff sim sweeps/crossings.toml startup ota_dc bank_ron --corner CORNERS -j 2
+signoff sim sweeps/crossings.toml ccii_headroom ccii_dc --corner CORNERS -j 2
+signoff sim sweeps/crossings.toml vmid_loop response psr --corner CORNERS -j 2
+```
+
+where CORNERS is the eight corners above, separated by commas. They come from the cells of the
+commit that adds this table, with the CCII headroom mend of the design failures note (section
+Offset across the inductor) in place.
 
 ## Results
 
-| bench, figure | slow_cold | fast_hot_low_supply | slow_fast_passives | fast_slow_passives | typical_hot_high_supply |
-|---|---|---|---|---|---|
-| startup, settle_us | 14.1 | 32.9 | 13.0 | 16.3 | 5.8 |
-| startup, Ib (uA) | 0.292 | 0.595 | 0.391 | 0.452 | 0.519 |
-| ota_dc, gm_us | 8.31 | 11.7 | 11.0 | 9.10 | 10.4 |
-| ota_dc, delay_ns | 32.2 | 21.9 | 26.1 | 25.6 | 23.9 |
-| ota_dc, iout_error_na | 0.078 | 0.19 | 0.068 | 0.35 | 0.28 |
-| bank_ron, ron_c_us | 0.294 | 0.088 | 0.232 | 0.050 | 0.062 |
-| bank_ron, leak_na | 0.0097 | 0.73 | 0.0097 | 0.018 | 0.018 |
-| ccii_dc, vxy_mv | 0.19 | -0.41 | 0.17 | -0.28 | 0.23 |
-| ccii_dc, iz_error_na | 0.073 | 0.68 | 0.087 | 0.25 | 0.12 |
-| ccii_dc, alpha_pct | 0.37 | 0.23 | 0.36 | 0.18 | 0.19 |
-| ccii_dc, zp_phase_deg | -2.46 | -1.64 | -1.95 | -2.03 | -1.82 |
-| ccii_dc, rx_kohm | 302 | 196 | 228 | 258 | 227 |
-| ccii_headroom, headroom_mv | 100.7 | -68.0 | 92.9 | -40.3 | 43.7 |
-| vmid_loop, pm_deg (worst code) | 86.9 | 86.2 | 85.9 | 87.2 | 86.7 |
-| response, tuning_ratio | 8.27 | 8.04 | 8.21 | 8.14 | 8.10 |
-| response, peaking_db (worst code) | 0.076 | 0 | 0.076 | 0 | 0 |
-| response, fc_phase_deg (range) | -98.9 to -94.7 | -87.1 to -85.9 | -99.3 to -94.3 | -85.7 to -84.7 | -87.0 to -85.9 |
-| response, fc_error_pct (worst code) | 18.0 | 24.1 | 42.2 | 27.0 | 3.6 |
+| bench, figure | slow_cold | fast_hot_low_supply | slow_fast_passives | fast_slow_passives | typical_hot_high_supply | slow_fast_cold | fast_slow_cold | fast_cold_low_supply |
+|---|---|---|---|---|---|---|---|---|
+| startup, settle_us | 14.1 | 32.9 | 13.0 | 16.3 | 5.8 | 12.7 | 11.7 | 17.2 |
+| startup, Ib (uA) | 0.292 | 0.595 | 0.391 | 0.452 | 0.519 | 0.335 | 0.326 | 0.386 |
+| ota_dc, gm_us | 8.35 | 11.84 | 11.12 | 9.12 | 10.44 | 9.64 | 9.27 | 11.02 |
+| ota_dc, delay_ns | 136 | 90 | 106 | 111 | 100 | 120 | 124 | 107 |
+| ota_dc, iout_error_na | 0.07 | 0.16 | 0.06 | 0.28 | 0.21 | 0.15 | 0.06 | 0.14 |
+| ota_dc, cinp_vdd_ff | 0.72 | 1.95 | 1.22 | 0.39 | 0.42 | 1.29 | 0.59 | 0.81 |
+| bank_ron, ron_c_us | 0.294 | 0.088 | 0.232 | 0.050 | 0.062 | 0.153 | 0.157 | 0.093 |
+| bank_ron, leak_na | 0.010 | 0.725 | 0.010 | 0.018 | 0.018 | 0.010 | 0.010 | 0.010 |
+| ccii_dc, vxy_mv | 0.24 | -0.31 | 0.22 | -0.19 | 0.29 | 0.46 | -0.23 | 0.01 |
+| ccii_dc, iz_error_na | 0.14 | 0.57 | 0.17 | 0.17 | 0.03 | 0.68 | 0.83 | 0.40 |
+| ccii_dc, alpha_pct | 0.37 | 0.23 | 0.36 | 0.19 | 0.19 | 0.37 | 0.36 | 0.33 |
+| ccii_dc, zp_phase_deg | -9.79 | -6.26 | -7.79 | -7.74 | -6.98 | -8.70 | -8.86 | -7.62 |
+| ccii_dc, rx_kohm | 299 | 195 | 225 | 256 | 225 | 261 | 273 | 231 |
+| ccii_headroom, headroom_mv | 118.5 | -25.3 | 110.9 | -41.5 | 44.1 | 66.6 | 18.4 | 47.0 |
+| vmid_loop, pm_deg (worst code) | 66.1 | 65.0 | 65.0 | 65.7 | 64.9 | 65.6 | 65.2 | 64.6 |
+| response, tuning_ratio | 8.20 | 7.99 | 8.25 | 8.02 | 8.02 | 8.13 | 8.17 | 8.13 |
+| response, peaking_db (worst code) | 0.072 | 0.000 | 0.068 | 0.000 | 0.000 | 0.029 | 0.068 | 0.024 |
+| response, fc_phase_deg (range) | -96.1 to -93.6 | -85.4 to -84.6 | -98.4 to -93.8 | -84.3 to -82.7 | -85.6 to -84.4 | -94.2 to -93.4 | -96.6 to -94.7 | -94.6 to -93.4 |
+| response, fc_error_pct (worst code) | 18.0 | 23.4 | 43.4 | 27.1 | 3.8 | 4.4 | 4.3 | 33.7 |
+| psr, psr_100k_db (worst code) | 49.0 | 45.8 | 42.7 | 51.2 | 48.7 | 45.9 | 47.1 | 44.4 |
+| psr, psr_10m_db (worst code) | 68.5 | 66.0 | 64.2 | 70.1 | 67.8 | 66.3 | 67.8 | 66.0 |
+| psr, vmid_psr_100k_db (worst code) | 37.5 | 34.1 | 33.4 | 38.3 | 36.4 | 35.5 | 36.0 | 33.7 |
 
-## Misses
+The budget for the residual loop delay holds at every crossing. Peaking is at most 0.072 dB and the
+tuning ratio at least 7.99, against 0.5 dB and 7.5.
 
-- ccii_headroom reads 92.9 mV at slow_fast_passives, under the 100 mV that the project's row asks
-  at the slow corner. With low passives the bias current is higher (0.39 uA against 0.29 uA), so the
-  followers and sources need more voltage at the cold, low supply. It is listed in `signoff/pending`.
-- ccii_headroom is negative at the two fast crossings and at typical_hot_high_supply by its 4 UT
-  rule. There the lvt follower and X-stage pfet sit at their own VSG, 75 to 95 mV, which is under
-  4 UT at 85 C. The CCII still works at those corners (V_XY, copy errors, alpha and the Z+ phase
-  above), and the row is judged at slow only, where the review's headroom case lies.
-- The corner moves with the RC product of the passives, 42% high at slow_fast_passives. The
+## Misses and limits
+
+- ccii_headroom was 92.9 mV at slow_fast_passives before this run. With low passives the bias
+  current is higher (0.39 uA against 0.29 uA), so the n level-shift diodes need more gate voltage and
+  ngate rose to within 173 mV of VDD. The diodes, the X-stage nfet and its replica are now twice as
+  wide, and two cascodes of the bias references were resized. It reads 110.9 mV there and 118.5 mV
+  at slow_cold, against the 100 mV of the project's row.
+- ccii_headroom is low or negative at the fast and hot crossings and at the mixed-process cold ones,
+  by its 4 UT rule. There the lvt follower and X-stage pfet sit at their own VSG, 75 to 95 mV, which
+  is under 4 UT at 85 C. The CCII still works at those corners (V_XY, copy errors, alpha and the Z+
+  phase above), and the row is judged at slow only, where the review's headroom case lies.
+- psr_100k had missed at the cold low-supply crossings (39.5 dB at ff, 1.62 V, -40 C with low
+  passives, and 39.8 dB at sf, 1.62 V, -40 C) with the strongly inverted OTA load. With the load
+  in weak inversion it reads 44.4 and 45.9 dB. The least margin is now at slow_fast_passives,
+  42.7 dB at code 0.
+- The corner moves with the RC product of the passives, 43% high at slow_fast_passives. The
   corner row is typical only, and a code-to-corner trim is later work.
 - bank_ron leakage rises to 0.73 nA at fast_hot_low_supply, because the bench sweeps TOP to 1.1 V
   whatever the supply, which forward-biases the switch wells (on HOLDV) by 0.29 V. In use TOP stays
