@@ -354,7 +354,7 @@ set gap 1400             ;# between cells, over the 1.27 um well spacing
 set strap_half 130       ;# metal2 straps, 0.26 um
 set track_pitch 800      ;# metal3 tracks, 0.4 um wide
 set track_half 200
-set spine_pitch 1000     ;# metal2 spine columns at the left, 0.4 um wide
+set spine_pitch 800      ;# metal2 spine and shield columns, 0.4 um wide
 set sensitive {N1 VC VOUT X}   ;# N1, VC and VOUT may take at most 20 fF from VDD
 array set model {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
 
@@ -418,9 +418,10 @@ proc device_cell {type w l nf} {
 
 # ROWS AND CHANNELS
 # Every row has a channel above it, one metal3 track per net. Straps go straight up from their via
-# to their net's track, so within a row no two straps share an x. The sensitive nets take the tracks
-# next to the row, then a VSS track over the whole width shields them from the rest, and VDD lies
-# farthest away.
+# to their net's track, so within a row no two straps share an x. From the row up a channel holds
+# the sensitive nets, the other nets that sit near VSS, the VSS track, and where any net rides on
+# VDD, the VDD track and those nets. Rail tracks run the whole width. A shield track lies between
+# any two neighbours of one side, on VSS below the rails and on VDD above them.
 proc place {cell instance x y} {
   box values 0 0 0 0
   getcell $cell child 0 0 parent [expr {$x / 5}] [expr {$y / 5}]
@@ -434,24 +435,45 @@ proc by_track {a b} {
 }
 
 proc track_order {net} {
-  global sensitive
+  global sensitive supply_side
   if {$net in $sensitive} {return 0}
-  if {$net eq "VSS"} {return 1}
+  if {$net eq "VSS"} {return 2}
   if {$net eq "VDD"} {return 3}
-  return 2
+  if {$net in $supply_side} {return 4}
+  return 1
+}
+
+proc shield_rail {below above} {
+  set low [track_order $below]
+  set high [track_order $above]
+  if {$low <= 1 && $high <= 1} {return VSS}
+  if {$low == 4 && $high == 4} {return VDD}
+  return ""
+}
+
+proc stack {nets y pitch} {
+  set places {}
+  set shields {}
+  set previous ""
+  foreach net [lsort -command by_track $nets] {
+    if {$previous ne "" && [set rail [shield_rail $previous $net]] ne ""} {
+      lappend shields $rail $y
+      incr y $pitch
+    }
+    dict set places $net $y
+    incr y $pitch
+    set previous $net
+  }
+  return [list $places $shields $y]
 }
 
 proc add_channel {straps right row_top} {
   global rows y_next track_pitch
   set nets [lsort -unique [list VSS {*}[lmap {net x y} $straps {set net}]]]
-  set y [expr {$row_top + 600 + $track_pitch / 2}]
-  set tracks {}
-  foreach net [lsort -command by_track $nets] {
-    dict set tracks $net $y
-    incr y $track_pitch
-  }
+  if {[lsearch -exact [lmap net $nets {track_order $net}] 4] >= 0} {lappend nets VDD}
+  lassign [stack $nets [expr {$row_top + 600 + $track_pitch / 2}] $track_pitch] tracks shields y
   set y_next [expr {$y + 600}]
-  lappend rows [list $right $straps $tracks]
+  lappend rows [list $right $straps $tracks $shields]
 }
 
 proc add_row {entries} {
@@ -478,6 +500,10 @@ proc add_row {entries} {
 # BLOCK ROWS
 # The table and the rows of a block become row entries: cell, instance and the core net of each
 # terminal. A block net that is no port gets the block's name in front.
+proc core_net {ports block net} {
+  expr {[dict exists $ports $net] ? [dict get $ports $net] : "$block/$net"}
+}
+
 proc block_rows {block} {
   global olpf_devices olpf_rows olpf_ports
   set ports [dict create {*}$olpf_ports($block)]
@@ -501,7 +527,7 @@ proc block_rows {block} {
       } else {
         set nets {}
         foreach terminal {D G S B} net [list $d $g $s $b] {
-          dict set nets $terminal [expr {[dict exists $ports $net] ? [dict get $ports $net] : "$block/$net"}]
+          dict set nets $terminal [core_net $ports $block $net]
         }
         set instance $name
         if {$units > 1} {append instance "_[incr placed($name)]"} else {incr placed($name)}
@@ -516,6 +542,39 @@ proc block_rows {block} {
     }
   }
   return $result
+}
+
+# SUPPLY SIDE
+# A net rides on VDD if it is the gate of a pfet whose source does, or the source of a pfet whose
+# gate does: the p bias and cascode lines, the p mirror gates and the middle nodes of p stacks. Such
+# nets must keep their wiring capacitance on VDD, because any share to VSS moves their gate-source
+# voltage with the supply. The switches are left out, since their gates carry logic levels.
+proc find_supply_side {blocks} {
+  global olpf_devices olpf_ports
+  set pairs {}
+  foreach block $blocks {
+    set ports [dict create {*}$olpf_ports($block)]
+    foreach line [split [string trim $olpf_devices($block)] \n] {
+      lassign $line name type w l units nf d g s b
+      if {[string match p* $type]} {
+        lappend pairs [core_net $ports $block $g] [core_net $ports $block $s]
+      }
+    }
+  }
+  set side {VDD}
+  set grown 1
+  while {$grown} {
+    set grown 0
+    foreach {gate source} $pairs {
+      foreach {from to} [list $source $gate $gate $source] {
+        if {$from in $side && $to ni $side} {
+          lappend side $to
+          set grown 1
+        }
+      }
+    }
+  }
+  return $side
 }
 
 # PASSIVE ROW
@@ -567,33 +626,59 @@ proc add_passive_row {} {
 }
 
 # WIRING
-# Tracks of a net found in more than one channel, and of every port, run left to a metal2 spine
-# column of their own. Sensitive columns lie next to the rows and VDD's farthest out.
+# Tracks of a net found in more than one channel, and of every port, run to a metal2 spine column of
+# their own, and the other tracks end at their last straps. The nets near VSS have their columns at
+# the left, the sensitive ones next to the rows, and the nets that ride on VDD at the right, so no
+# track of one side crosses a column of the other. Shield columns stand between columns as shield
+# tracks do between tracks, and every shield track meets each column of its rail on its side.
+# A metal1 plane on VDD lies under the VDD side of each channel and under the right spine, because
+# the capacitance of those nets to the substrate would otherwise move them off the supply.
 proc wire {ports} {
   global rows spine_pitch track_half strap_half
   set channels [dict create]
+  set shield_ys [dict create VSS {} VDD {}]
+  set reach 0
+  set width 0
   foreach row $rows {
-    dict for {net y} [lindex $row 2] {dict lappend channels $net $y}
+    lassign $row right straps tracks shields
+    dict for {net y} $tracks {dict lappend channels $net $y}
+    foreach {rail y} $shields {dict lappend shield_ys $rail $y}
+    set reach [expr {max($reach, $right)}]
+    if {[dict exists $tracks VDD]} {set width $reach}
   }
-  set spine {}
+  set sides {{} {}}
   dict for {net ys} $channels {
-    if {[llength $ys] > 1 || $net in [dict values $ports]} {lappend spine $net}
+    if {[llength $ys] > 1 || $net in [dict values $ports]} {
+      lset sides [expr {[track_order $net] >= 3}] end+1 $net
+    }
   }
-  set column [dict create]
-  set x -2000
-  foreach net [lsort -command by_track $spine] {
-    dict set column $net $x
-    incr x -$spine_pitch
-  }
+  lassign [stack [lindex $sides 0] -2000 -$spine_pitch] column shield_columns x
+  set left [expr {$x + $spine_pitch - 300}]
+  set first [expr {$width + 2000}]
+  lassign [stack [lindex $sides 1] $first $spine_pitch] right_columns right_shields x
+  set far [expr {$x - $spine_pitch + 300}]
+  set column [dict merge $column $right_columns]
+  lappend shield_columns {*}$right_shields
+  set ties [dict create VSS [dict get $column VSS] VDD [dict get $column VDD]]
+  foreach {rail x} $shield_columns {dict lappend ties $rail $x}
 
   foreach row $rows {
-    lassign $row right straps tracks
+    lassign $row right straps tracks shields
     dict for {net y} $tracks {
       set xs [lmap {n sx sy} $straps {if {$n ne $net} continue; set sx}]
       if {[dict exists $column $net]} {lappend xs [dict get $column $net]}
-      if {$net eq "VSS"} {lappend xs $right}
-      rect metal3 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 300}] [expr {$y - $track_half}] \
+      if {$net in {VSS VDD}} {lappend xs 0 $right}
+      rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 300}] [expr {$y - $track_half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 300}] [expr {$y + $track_half}]
+    }
+    foreach {rail y} $shields {
+      lassign [expr {$rail eq "VSS" ? [list $left [expr {$right + 300}]] : [list -300 $far]}] x0 x1
+      rect metal3 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
+      foreach x [dict get $ties $rail] {square via2 $x $y 140}
+    }
+    if {[dict exists $tracks VDD]} {
+      set high [tcl::mathfunc::max {*}[dict values $tracks] {*}[lmap {rail y} $shields {set y}]]
+      rect metal1 -300 [expr {[dict get $tracks VDD] - $track_half}] $far [expr {$high + 600}]
     }
     foreach {net sx sy} $straps {
       set y [dict get $tracks $net]
@@ -603,12 +688,28 @@ proc wire {ports} {
     }
   }
 
+  # spine and shield columns
+  # The rail columns reach every shield track, which ties them to the shield columns.
+  foreach rail {VSS VDD} {
+    set ys [concat [dict get $channels $rail] [dict get $shield_ys $rail]]
+    set bottom($rail) [expr {[tcl::mathfunc::min {*}$ys] - 1400}]
+    set top($rail) [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+  }
   dict for {net x} $column {
     set ys [dict get $channels $net]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 1400}]
-    rect metal2 [expr {$x - 200}] $low [expr {$x + 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+    if {$net in {VSS VDD}} {
+      rect metal2 [expr {$x - 200}] $bottom($net) [expr {$x + 200}] $top($net)
+    } else {
+      rect metal2 [expr {$x - 200}] [expr {[tcl::mathfunc::min {*}$ys] - 1400}] [expr {$x + 200}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+    }
     foreach y $ys {square via2 $x $y 140}
   }
+  foreach {rail x} $shield_columns {rect metal2 [expr {$x - 200}] $bottom($rail) [expr {$x + 200}] $top($rail)}
+
+  # VDD plane under the right spine
+  rect metal1 [expr {$first - 600}] $bottom(VDD) $far $top(VDD)
+  foreach y [dict get $channels VDD] {square via1 $first [expr {$y + 400}] 130}
 
   # port labels at the foot of each column
   set index 0
@@ -641,6 +742,7 @@ if {$olpf_top eq "olpf_core"} {
 
 set block_entries {}
 foreach block $blocks {lappend block_entries {*}[block_rows $block]}
+set supply_side [find_supply_side [lsearch -all -inline -not $blocks olpf_bank_switches]]
 
 load $olpf_top -silent
 set rows {}
