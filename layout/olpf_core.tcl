@@ -17,26 +17,26 @@ set olpf_devices(olpf_ota) {
   XBP6     p   0.42    16  1 1  VCAS    VCP     BP5     VDD
   XBN4     n      1     4  1 1  VCAS    VCAS    TAIL    VSS
   XT3      n      1    16  1 1  TAIL    NB      VSS     VSS
-  XPA      p      1   1.7  1 1  SA      DA      VDD     VDD
+  XPA      p     22     2  1 4  SA      DA      VDD     VDD
   XPCA     p      2   0.5  1 1  DA      VCP     SA      VDD
-  XPA1     p      1   1.7  1 1  SA1     DA      VDD     VDD
+  XPA1     p     22     2  1 4  SA1     DA      VDD     VDD
   XPCA1    p      2   0.5  1 1  OUTP    VCP     SA1     VDD
-  XPA2     p      1   1.7  1 1  SA2     DA      VDD     VDD
+  XPA2     p     22     2  1 4  SA2     DA      VDD     VDD
   XPCA2    p      2   0.5  1 1  GA      VCP     SA2     VDD
-  XPB      p      1   1.7  1 1  SB      DB      VDD     VDD
+  XPB      p     22     2  1 4  SB      DB      VDD     VDD
   XPCB     p      2   0.5  1 1  DB      VCP     SB      VDD
-  XPB1     p      1   1.7  1 1  SB1     DB      VDD     VDD
+  XPB1     p     22     2  1 4  SB1     DB      VDD     VDD
   XPCB1    p      2   0.5  1 1  OUTN    VCP     SB1     VDD
-  XPB2     p      1   1.7  1 1  SB2     DB      VDD     VDD
+  XPB2     p     22     2  1 4  SB2     DB      VDD     VDD
   XPCB2    p      2   0.5  1 1  GB      VCP     SB2     VDD
   XNCA     n      2   0.5  1 1  GA      VCN     TA      VSS
-  XNA      n    0.7     4  1 1  TA      GA      VSS     VSS
+  XNA      n    1.9    11  1 1  TA      GA      VSS     VSS
   XNCA1    n      2   0.5  1 1  OUTN    VCN     TA1     VSS
-  XNA1     n    0.7     4  1 1  TA1     GA      VSS     VSS
+  XNA1     n    1.9    11  1 1  TA1     GA      VSS     VSS
   XNCB     n      2   0.5  1 1  GB      VCN     TB      VSS
-  XNB      n    0.7     4  1 1  TB      GB      VSS     VSS
+  XNB      n    1.9    11  1 1  TB      GB      VSS     VSS
   XNCB1    n      2   0.5  1 1  OUTP    VCN     TB1     VSS
-  XNB1     n    0.7     4  1 1  TB1     GB      VSS     VSS
+  XNB1     n    1.9    11  1 1  TB1     GB      VSS     VSS
   XBN1     n      1    16  1 1  VCP     NB      VSS     VSS
   XBP1     p   0.42    16  1 1  VCP     VCP     BP1     VDD
   XBP2     p   0.42    16  1 1  BP1     VCP     VDD     VDD
@@ -212,17 +212,17 @@ set olpf_devices(olpf_ccii) {
   xfgkb    n      4    20  1 1  fgk_1   nbias   fgk_2   VSS
   xfgkc    n      4    20  1 1  fgk_2   nbias   VSS     VSS
   xm1c     nl     1     1  1 1  dn      ncas    cn1     VSS
-  xm1      n    0.6     6  1 1  cn1     dn      VSS     VSS
+  xm1      n    0.6    20  1 1  cn1     dn      VSS     VSS
   xzpnc    nl     1     1  1 1  ZP      ncas    cn2     VSS
-  xzpn     n    0.6     6  1 1  cn2     dn      VSS     VSS
+  xzpn     n    0.6    20  1 1  cn2     dn      VSS     VSS
   xtnc     nl     1     1  1 1  tp      ncas    cn3     VSS
-  xtn      n    0.6     6  1 1  cn3     dn      VSS     VSS
+  xtn      n    0.6    20  1 1  cn3     dn      VSS     VSS
   xm2c     pl     2     1  1 1  dp      pcas    cp1     VDD
-  xm2      p      7  1.05  2 1  cp1     dp      VDD     VDD
+  xm2      p     60   1.5  2 4  cp1     dp      VDD     VDD
   xzppc    pl     2     1  1 1  ZP      pcas    cp2     VDD
-  xzpp     p      7  1.05  2 1  cp2     dp      VDD     VDD
+  xzpp     p     60   1.5  2 4  cp2     dp      VDD     VDD
   xtpc     pl     2     1  1 1  tn      pcas    cp3     VDD
-  xtp      p      7  1.05  2 1  cp3     dp      VDD     VDD
+  xtp      p     60   1.5  2 4  cp3     dp      VDD     VDD
   xu1c     pl     2     1  1 1  tp      pcas    cp4     VDD
   xu1      p      8   1.2  2 1  cp4     tp      VDD     VDD
   xznpc    pl     2     1  1 1  ZN      pcas    cp5     VDD
