@@ -19,7 +19,7 @@ xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core
 * SHUNT CAPACITOR BANK
 * The trim takes out the parasitic at VOUT, the 1 pF load included, and about 0.5 pF more for the
 * Z- delay, whose current at VOUT acts as tau/R1eff of extra capacitance there.
-xcs VOUT VSS VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.7
+xcs VOUT VSS VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.77
 
 * BIAS AND MID-RAIL
 xbias VDD VSS NB PB olpf_bias
