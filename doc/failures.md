@@ -142,6 +142,45 @@ A lower fold current was kept in reserve and not needed.
 - **L = 30 um devices.** ngspice stopped with "incomplete or empty netlist", since the length is
   outside the model range. Fix: two L = 16 um devices in series.
 
+## Drawn core
+
+The figures below are from the extracted core (`signoff run signoff/olpf_core.toml -j 3`, then
+`signoff sim signoff/olpf.toml psr --corner CORNER -j 3`). The what-if figures come from plain
+ngspice on the deck of the fast psr run, code 0, with capacitors of the extracted core removed,
+moved to another net or added. That deck reads 37.20 dB at 100 kHz, against 37.31 dB in the bench,
+whose log grid interpolates.
+
+- **Fixed-unit trim after the mirror resize.** With the trim of 0.35 pF, node_cap read
+  cl_excess_pf = -0.122 pF at tt, outside the 0.1 pF of the cl_fixed_unit row. Fix: trim 0.23 pF in
+  the cell and the layout, which reads +0.002 pF. The core VOUT parasitic reads 0.27 pF, so the C_S
+  trim is 1.77 pF (1 pF load, 0.27 pF, and 0.5 pF for the Z- delay). The tt response then puts code 0
+  at 40.32 kHz (0.8% high), with a tuning ratio of 8.07 and 0.015 dB of peaking.
+- **Supply rejection at 100 kHz misses at fast and tt.** With the Z+ p mirrors at 60/1.5 and the OTA
+  loads at 22/2, psr_100k reads 37.31 dB at fast, 39.68 dB at tt and 41.46 dB at slow (code 0 is the
+  worst code everywhere). psr_10m reads 56.6, 57.9 and 58.9 dB, and vmid_rejection 35.1, 37.2 and
+  38.6 dB. VDD reaches N1 through 7.0 fF, VC through 8.1 fF and VOUT through 1.8 fF.
+  The wiring of the core costs about 10 dB, since the deck with every core parasitic removed reads
+  47.0 dB. The loss is spread over many nets. Removing the capacitors of one net gains 1.7 dB on pbias,
+  1.3 dB on tp, 1.3 dB on VC, 0.7 dB on ngate, 0.5 dB on N1 and 0.4 dB on phigh, and under 0.4 dB on
+  any other net. Moving the VSS share of every net that rides on VDD to VDD, and the VDD share of the
+  VSS-side and signal nets to VSS, reads only 42.4 dB, so a perfect split of the wiring leaves little
+  margin. The rest is coupling between nets and the capacitance at VC itself, which moving its VSS
+  share to VMID does not help (+0.08 dB).
+  - Attempt 1 (layout): metal1 on VDD under every supply-side strap from its row up to the plane, and
+    the plane down to the row in channels with no VSS-side net. pbias fell from 130 to 122 fF to VSS
+    and tp from 22.1 to 21.7 fF, and psr_100k read 37.32 dB at fast. The VSS share of these nets is not
+    in the straps, so the change was dropped.
+  - Attempt 2 (what-if): decaps on bias lines. 2 pF to VDD on pcas, vcp, PB or pdrain, or to VSS on
+    nbias, ncas, NB, vcn or vcas, gains at most 0.4 dB (pdrain). 5 pF from pbias to VDD gains 0.2 dB,
+    since pbias already carries tens of pF of gate capacitance to VDD.
+  - Attempt 3 (what-if): a decap on the Z- mirror gate. 2 pF from tp to VDD reads 39.38 dB, and with
+    5 pF on pbias and 1 pF on dp 39.99 dB. The same 2 pF on tp moves the tt response to 37.3 kHz at
+    code 0 (6.7% low) and the tuning ratio to 7.54, because tp sets the Z- delay, which acts as extra
+    C_S. A decap on dp slows the Z+ copy that R_z is matched to. Neither was kept.
+  Only the tp decap together with a perfect split of the wiring reaches 44.5 dB. Closing the row
+  needs the VSS share of tp and pbias and the VDD share of VC and N1 located in the extraction and
+  removed, and then a Z- path whose delay does not grow with a decap on tp.
+
 ## Logic and benches
 
 - **RTL flops never reset in d_cosim.** With RST_N low from time zero and no clock during reset, the
