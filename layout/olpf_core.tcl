@@ -464,6 +464,13 @@ proc stack {nets y pitch} {
     incr y $pitch
     set previous $net
   }
+
+  # The last track of the VDD side has no plane beyond its outer edge, and its fringe would reach
+  # the substrate, so a VDD shield closes the side.
+  if {$previous ne "" && [track_order $previous] == 4} {
+    lappend shields VDD $y
+    incr y $pitch
+  }
   return [list $places $shields $y]
 }
 
