@@ -455,7 +455,15 @@ proc stack {nets y pitch} {
   set places {}
   set shields {}
   set previous ""
-  foreach net [lsort -command by_track $nets] {
+  set nets [lsort -command by_track $nets]
+
+  # The first track of the VSS side gets a VSS shield below it, because the row or channel beneath
+  # can be on VDD (p devices in their wells, or the VDD side of the channel below).
+  if {$nets ne {} && [track_order [lindex $nets 0]] <= 1} {
+    lappend shields VSS $y
+    incr y $pitch
+  }
+  foreach net $nets {
     if {$previous ne "" && [set rail [shield_rail $previous $net]] ne ""} {
       lappend shields $rail $y
       incr y $pitch
