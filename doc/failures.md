@@ -155,7 +155,7 @@ whose log grid interpolates.
   the cell and the layout, which reads +0.002 pF. The core VOUT parasitic reads 0.27 pF, so the C_S
   trim is 1.77 pF (1 pF load, 0.27 pF, and 0.5 pF for the Z- delay). The tt response then puts code 0
   at 40.32 kHz (0.8% high), with a tuning ratio of 8.07 and 0.015 dB of peaking.
-- **Supply rejection at 100 kHz misses at fast and tt.** With the Z+ p mirrors at 60/1.5 and the OTA
+- **Supply rejection at 100 kHz missed at fast and tt.** With the Z+ p mirrors at 60/1.5 and the OTA
   loads at 22/2, psr_100k reads 37.31 dB at fast, 39.68 dB at tt and 41.46 dB at slow (code 0 is the
   worst code everywhere). psr_10m reads 56.6, 57.9 and 58.9 dB, and vmid_rejection 35.1, 37.2 and
   38.6 dB. VDD reaches N1 through 7.0 fF, VC through 8.1 fF and VOUT through 1.8 fF.
@@ -177,9 +177,18 @@ whose log grid interpolates.
     5 pF on pbias and 1 pF on dp 39.99 dB. The same 2 pF on tp moves the tt response to 37.3 kHz at
     code 0 (6.7% low) and the tuning ratio to 7.54, because tp sets the Z- delay, which acts as extra
     C_S. A decap on dp slows the Z+ copy that R_z is matched to. Neither was kept.
-  Only the tp decap together with a perfect split of the wiring reaches 44.5 dB. Closing the row
-  needs the VSS share of tp and pbias and the VDD share of VC and N1 located in the extraction and
-  removed, and then a Z- path whose delay does not grow with a decap on tp.
+  - Attempt 4 (layout, kept): a VDD shield track beyond the last supply-side track of each channel
+    and column. The outer fringe of that track had reached the substrate, which gave tp 18 of its
+    22 fF to VSS. tp fell to 4 fF, pdrain to 8.6 fF and vcp to 23 fF to VSS, and psr_100k read
+    38.86 dB at fast, 41.34 dB at tt and 43.22 dB at slow.
+  - Attempt 5 (layout, kept): a VSS shield track under the first VSS-side track of each channel and
+    column, since the row or channel beneath can be on VDD. VDD into VC fell from 9.6 to 2.5 fF (most
+    of it from the channel under the C_L array) and into N1 from 7.7 to 4.1 fF. VC gained 32 fF to
+    VSS, which put inductor_phase at 95.17 deg at slow, code 0. The fixed-unit R_z went from 46.7 to
+    48.5 um for that parasitic, which reads 94.79 deg.
+  With attempts 4 and 5, psr_100k reads 40.17 dB at fast, 42.57 dB at tt and 44.22 dB at slow, so the
+  row is met with little margin at fast. pbias still carries 157 fF to VSS, mostly the fringe of the
+  gate poly of its 58 long devices, and removing it would gain about 2 dB at fast.
 
 ## Logic and benches
 
