@@ -1,4 +1,4 @@
-.subckt olpf_bank_rz TOP RET HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS trim_pf=0 rz_l=41 rz_fixed_l=48.5
+.subckt olpf_bank_rz TOP RET HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS trim_pf=0 rz_l=41 rz_fixed_l=58
 
 * SWITCHES
 XSW TOP HOLDV CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 G0 G1 G2 VDD VSS olpf_bank_switches

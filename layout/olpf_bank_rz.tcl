@@ -1,7 +1,7 @@
 # PARAMETERS
 set trim_pf 0.23      ;# fixed-unit trim, taken out of XC5 and XC6
 set rz_l 41           ;# R_z of the switched units, um
-set rz_fixed_l 48.5   ;# R_z of the fixed unit, um
+set rz_fixed_l 58   ;# R_z of the fixed unit, um
 
 namespace eval olpf_bank {
     variable mim_side 29.85

@@ -47,7 +47,7 @@ set olpf_devices(olpf_ota) {
 }
 
 set olpf_devices(olpf_ccii) {
-  xrefc    nl     4     1  1 1  pbias   rcas    refd    VSS
+  xrefc    nl     2     1  1 1  pbias   rcas    refd    VSS
   xrefa    n      1     4  1 1  refd    NB      VSS     VSS
   xrefb    n      1     4  1 1  refd    NB      VSS     VSS
   xrcsa    p      2     4  1 1  rcas    PB      rcs_1   VDD
@@ -57,7 +57,7 @@ set olpf_devices(olpf_ccii) {
   xrcda    nl  0.42    20  1 1  rcas    rcas    rcd_1   VSS
   xrcdb    nl  0.42    20  1 1  rcd_1   rcas    rcd_2   VSS
   xrcdc    nl  0.42    20  1 1  rcd_2   rcas    VSS     VSS
-  xpdc     pl     2     1  1 1  pbias   pcas    pdrain  VDD
+  xpdc     pl     4     1  1 1  pbias   pcas    pdrain  VDD
   xpd1a    p     13    15  1 1  pdrain  pbias   pd1_1   VDD
   xpd1b    p     13    15  1 1  pd1_1   pbias   VDD     VDD
   xpd2a    p     13    15  1 1  pdrain  pbias   pd2_1   VDD
@@ -115,10 +115,10 @@ set olpf_devices(olpf_ccii) {
   xsb3b    p     13    15  1 1  sb3_1   pbias   VDD     VDD
   xsb4a    p     13    15  1 1  ngate   pbias   sb4_1   VDD
   xsb4b    p     13    15  1 1  sb4_1   pbias   VDD     VDD
-  xd1a     nl    20     1  1 2  ngate   ngate   nmid    VSS
-  xd1b     nl    20     1  1 2  ngate   ngate   nmid    VSS
-  xd1c     nl    20     1  1 2  ngate   ngate   nmid    VSS
-  xd1d     nl    20     1  1 2  ngate   ngate   nmid    VSS
+  xd1a     nl    40     1  1 4  ngate   ngate   nmid    VSS
+  xd1b     nl    40     1  1 4  ngate   ngate   nmid    VSS
+  xd1c     nl    40     1  1 4  ngate   ngate   nmid    VSS
+  xd1d     nl    40     1  1 4  ngate   ngate   nmid    VSS
   xd2a     nl    20     1  1 2  nmid    nmid    nlow    VSS
   xd2b     nl    20     1  1 2  nmid    nmid    nlow    VSS
   xd2c     nl    20     1  1 2  nmid    nmid    nlow    VSS
@@ -127,7 +127,7 @@ set olpf_devices(olpf_ccii) {
   xnyb     nl    20     1  1 2  nyd     Y       nlow    VSS
   xnyc     nl    20     1  1 2  nyd     Y       nlow    VSS
   xnyd     nl    20     1  1 2  nyd     Y       nlow    VSS
-  xnk      nl    80     1  1 8  VDD     ngate   nyd     VSS
+  xnk      nl   160     1  1 16  VDD     ngate   nyd     VSS
   xsn1a    n      4    20  1 1  nlow    nbias   sn1_1   VSS
   xsn1b    n      4    20  1 1  sn1_1   nbias   sn1_2   VSS
   xsn1c    n      4    20  1 1  sn1_2   nbias   VSS     VSS
@@ -185,7 +185,7 @@ set olpf_devices(olpf_ccii) {
   xsa3a    n      4    20  1 1  pgate   nbias   sa3_1   VSS
   xsa3b    n      4    20  1 1  sa3_1   nbias   sa3_2   VSS
   xsa3c    n      4    20  1 1  sa3_2   nbias   VSS     VSS
-  xmn      nl    20     1  1 2  foldn   ngate   X       VSS
+  xmn      nl    40     1  1 4  foldn   ngate   X       VSS
   xmp      pl    60     2  1 6  foldp   pgate   X       pyd
   xbp1a    p     13    15  1 1  foldn   pbias   bp1_1   VDD
   xbp1b    p     13    15  1 1  bp1_1   pbias   VDD     VDD
