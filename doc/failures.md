@@ -204,6 +204,11 @@ whose log grid interpolates.
   With attempts 4 and 5, psr_100k reads 40.17 dB at fast, 42.57 dB at tt and 44.22 dB at slow, so the
   row is met with little margin at fast. pbias still carries 157 fF to VSS, mostly the fringe of the
   gate poly of its 58 long devices, and removing it would gain about 2 dB at fast.
+- **Code 0 under-cancelled at slow after the headroom mend.** The wider n level-shift chain of the
+  CCII raised the Z+ delay, and the core two-port read 96.09 deg at slow, code 0 (limit 95), with
+  92.78 at tt and 91.89 at fast. The higher codes stayed within 1.9 deg of 90. Fix: the fixed-unit
+  R_z from 48.5 to 58 um (about 0.21 deg per um at code 0), which reads 94.09, 91.11 and 90.53 deg
+  (`signoff run signoff/olpf_core.toml`).
 
 ## Logic and benches
 
