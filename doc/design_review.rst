@@ -146,3 +146,95 @@ Found in simulation
      - serious
      - The Z+ path and the OTA are held near 0.1 to 0.15 us together at tt.
      - Row ``corner_accuracy`` at tt. ``ota_dc`` and ``ccii_dc`` print each block's delay.
+
+Review of the first cut and of revision 2
+-----------------------------------------
+
+The first cut was reviewed against its own runs and at further crossings, and revision 2 of the plan
+(loop-delay cancellation in the C_L bank) was reviewed by arithmetic. Findings 13 to 23 are that
+review's. Findings 24 and 25 came out of drawing the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The offset cannot close by sizing. At the 0.11 us Z+ delay that code 0 needed, the Z+ mirrors
+       left about 5 nA sigma of imbalance (5.44 mV at tt, 4.83 at slow, 6.02 at fast).
+     - serious
+     - R_z in series with every C_L unit cancels the loop delay, and the Z+ copy and OTA mirrors are
+       sized for matching.
+     - Row ``offset_sigma`` at tt, 1.59 mV on the extracted core (1.94 mV on the schematic). 30-sample runs at slow and fast outside CI,
+       1.72 mV and 2.14 mV on the schematic (datasheet).
+   * - 14
+     - The offset needs about 0.6 us of Z+ delay with the landed device types.
+     - serious
+     - Z+ p mirror at W/L 40 and 180 um2, n copies at L = 20 um, about 0.4 us of Z+ delay.
+     - As 13. ``ccii_dc`` prints the Z+ phase at 50 kHz.
+   * - 15
+     - The loop delay follows Rb and the gate oxide, R_z Cu the poly and the MIM, so the residual moves
+       over the crossings.
+     - serious
+     - Delay held near 0.5 us, where the residual stays within the budget.
+     - Response at every crossing (crossings note), peaking at most 0.072 dB and tuning ratio at least 7.99 on the schematic.
+   * - 16
+     - R_z in the shared bank cell would cost about 30 dB of rejection at 10 MHz in C_S.
+     - serious
+     - R_z lives in olpf_bank_rz, the C_L bank only. C_S keeps olpf_bank.
+     - Row ``psr_10m`` at every corner, extracted core.
+   * - 17
+     - The parasitic at VC sits outside every R_z, so code 0 sees a shorter zero.
+     - minor
+     - The fixed unit's R_z is 1.14 times the others (58 against 41 um, taken from the extracted core).
+     - Response at codes 0 and 7, rows ``corner_accuracy`` and ``tuning_ratio``.
+   * - 18
+     - An always-on gate on the fixed unit adds Ron Cu to code 0 only.
+     - minor
+     - The fixed unit has no gate, and each group's Ron counts in its own zero.
+     - Response at slow and fast.
+   * - 19
+     - R_z is a noise source, about 0.9/k of the noise of R at the corner of code k.
+     - minor
+     - Carried by the model's noise, which is not built yet.
+     - Pending key ``olpf:spec:model_corner``.
+   * - 20
+     - Supply rejection at 100 kHz misses at cold, low-supply crossings.
+     - serious
+     - The weak-inversion OTA load keeps the input cascode out of triode when cold (44.4 and 45.9 dB there on the schematic). On the extracted core, rail shields keep the supply-side tracks off the substrate and off VC (finding 24).
+     - psr at those crossings (crossings note), and row ``psr_100k`` on the extracted core, 39.78 dB at fast, which stands on the pending list.
+   * - 21
+     - CI peaked at 17.8 GB of RAM on 8 cores, because each eight-IP AC run held about 2.2 GB.
+     - serious
+     - The AC benches step one IP through the codes with ``alterparam`` (0.29 GB a run).
+     - CI's measured peak, 3.6 GB in 557 s on 8 cores, in the README.
+   * - 22
+     - VOUT - VIN read 21 mV sigma from the OTA output mirrors.
+     - minor
+     - OTA output mirrors sized for matching once their delay is cancelled.
+     - Offset bench figure ``vout_vin_mv``, 6.92 mV on the schematic and 9.13 mV on the extracted core at tt, over the 8 mV plan (datasheet).
+   * - 23
+     - vmid_loop copied the wiring of olpf_analog and drifted (C_S trim 1.5 against 1.1 pF).
+     - minor
+     - olpf_analog wraps olpf_filter, and vmid_loop instantiates olpf_filter itself.
+     - Row ``vmid_phase_margin``.
+   * - 24
+     - The drawn core lost about 10 dB of rejection at 100 kHz against the schematic (37.3 dB at fast),
+       spread over many nets. The fringe of supply-side tracks reached the substrate, and the channel
+       under the C_L array coupled VDD into VC.
+     - serious
+     - A VDD shield beyond the last supply-side track and a VSS shield under the first VSS-side track
+       of every channel and column. VDD reaches N1, VC and VOUT through 4.1, 2.5 and 1.7 fF.
+     - Row ``psr_100k`` on the extracted core, 39.78 dB at fast after the CCII headroom mend, on the
+       pending list with its analysis. A trial that moved the VDD tracks next to N1, VC and VOUT moved
+       the row, which shows that the whole-IP benches simulate the extraction.
+   * - 25
+     - Magic extracts metal4 over metal3 under every MIM top plate, about 0.58 pF a unit (4.6%), which
+       looks like double counting of the MIM's own area.
+     - minor
+     - None. The extraction is taken as it stands, and the fixed-unit trim and R_z come from it.
+     - Row ``cl_fixed_unit`` of the core configuration, and ``tuning_ratio`` on the extracted core.
