@@ -1,7 +1,21 @@
 # PARAMETERS
-set trim_pf 0.23      ;# fixed-unit trim, taken out of XC5 and XC6
-set rz_l 41           ;# R_z of the switched units, um
-set rz_fixed_l 58   ;# R_z of the fixed unit, um
+# R_z and the fixed-unit trim are read from the schematic, because LVS does not compare resistor
+# bodies, so an R_z drawn at another length would go unseen.
+proc spice_param {path pattern name} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        if {[regexp $pattern $line] && [regexp "\\m${name}=(\[0-9.\]+)" $line -> value]} {
+            return $value
+        }
+    }
+    error "$path: no $name on a line matching $pattern"
+}
+
+set trim_pf [spice_param cells/olpf_core.spice {^xcl } trim_pf]    ;# taken out of XC5 and XC6
+set rz_l [spice_param cells/olpf_bank_rz.spice {^\.subckt olpf_bank_rz } rz_l]
+set rz_fixed_l [spice_param cells/olpf_bank_rz.spice {^\.subckt olpf_bank_rz } rz_fixed_l]
 
 namespace eval olpf_bank {
     variable mim_side 29.85
