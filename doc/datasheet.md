@@ -73,8 +73,8 @@ VOUT against VDD, worst code (code 0), input held, extracted core.
 | fast | 39.8 dB | 58.5 dB | 35.0 dB |
 
 The specification asks for 40 dB at 100 kHz, which fast misses by 0.2 dB. The schematic reads 46.2
-to 49.0 dB, so the wiring of the core costs about 6 dB at fast even with rail shields beside every
-supply-side track. The design failures note (section Drawn core) keeps the attempts.
+to 49.0 dB (`signoff sim signoff/olpf.toml psr --schematic` at each corner, outside CI), so the
+wiring of the core costs about 6 dB at fast even with rail shields beside every supply-side track. The design failures note (section Drawn core) keeps the attempts.
 
 ## Supply current
 
@@ -89,8 +89,8 @@ The core covers 475,260 um2 (`signoff run signoff/olpf_core.toml`, CI run). The 
 top as a common-centroid array with a ring of dummy units and R_z beside each unit. The transistor
 rows below carry the CCII, the OTA and R1, with the Z+ and Z- copy pairs, the OTA input pair and its
 output mirrors interdigitated with dummies. VDD reaches N1 through 4.1 fF, VC through 2.5 fF and VOUT
-through 1.7 fF in the extraction. Magic extracts metal4 over metal3 under every MIM top plate,
-about 0.58 pF a unit, which we take as it stands because the trims come from the same extraction.
+through 1.7 fF in the extraction of the CI run. Magic extracts metal4 over metal3 under every MIM top plate,
+about 0.58 pF a unit in a bank extraction while the core was drawn, which we take as it stands because the trims come from the same extraction.
 
 ## Not characterised yet
 
