@@ -82,9 +82,10 @@ has the corner of every code at each corner and the schematic figures beside the
 
 ## CI
 
-`.ci/run` took 557 s on 8 cores for the CI run above (set-up, layout, both configurations and the
-own tests). Its memory peaked at 3.6 GB in use on the machine, sampled every 2 s with `free -m`
-against 0.34 GB before the run. Each AC bench steps one IP through the eight codes, so an ngspice run
+`.ci/run` took 557 s on 8 cores on a clean clone of commit e7d32b0, and 578 s on one of commit
+8852fb9, whose spec table was the same (set-up, layout, both configurations and the own tests). Its
+memory peaked at 3.6 GB in use on the machine in both runs, sampled every 2 s with `free -m` against
+0.35 GB before the run. Each AC bench steps one IP through the eight codes, so an ngspice run
 holds about 0.3 GB.
 
 ## Use
