@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/olpf_ctrl.sv
 VVP := build/rtl/olpf_ctrl.vvp
 
-.PHONY: all setup build layout layout_plot sim response datasheet crossings signoff test clean
+.PHONY: all setup build layout layout_plot sim response datasheet crossings logic flow signoff test clean
 
 all: build
 
@@ -68,6 +68,13 @@ crossings: build
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1; \
 	done; done
+
+# LOGIC
+logic: build
+	signoff sim signoff/olpf.toml logic --corner tt
+
+flow:
+	bash flow/run.sh
 
 # WHOLE SIGN-OFF
 # Each configuration is run whole. Its last line is the verdict, and anything but PASS or OPEN

@@ -14,11 +14,11 @@ fi
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 
 # TOOLS THAT COME WITH THE MACHINE
-# ngspice with d_cosim, Icarus Verilog with libvvp, Magic, Netgen and KLayout are built for this
-# machine, and signoff is its sign-off command. None has a package, so their absence stops the
-# set-up here.
+# ngspice with d_cosim, Icarus Verilog with libvvp, Magic, Netgen, KLayout, Yosys, OpenROAD and the
+# OpenROAD flow scripts are built for this machine, and signoff is its sign-off command. None has a
+# package, so their absence stops the set-up here.
 missing=0
-for tool in ngspice iverilog vvp magic netgen klayout signoff; do
+for tool in ngspice iverilog vvp magic netgen klayout yosys openroad signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not installed" >&2
     missing=1
@@ -32,6 +32,10 @@ for library in ivlng.so ivlng.vpi; do
 done
 if ! "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null; then
   echo "setup: ${PYTHON_EXE:-python3} has no klayout module" >&2
+  missing=1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
   missing=1
 fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then

@@ -1,0 +1,398 @@
+// Self-checking testbench of olpf_ctrl against a cycle model of the code sequence.
+`timescale 1ns / 1ps
+
+module olpf_ctrl_tb;
+
+  logic       clk = 1'b0;
+  logic       rst_n;                     // unknown until the first assertion, as at power-up
+  logic [2:0] code = 3'd0;
+  logic [2:0] conn, hold;
+  logic       ready;
+
+  olpf_ctrl dut (.CLK(clk), .RST_N(rst_n), .CODE(code), .CONN(conn), .HOLD(hold), .READY(ready));
+
+  // COUNTS
+  integer seed = 7;
+  integer checks = 0;
+  integer failures = 0;
+  bit     reset_seen = 1'b0;
+
+  task automatic fail(input string message);
+    failures = failures + 1;
+    if (failures <= 30) $display("FAIL %0.3f ns: %s", $realtime, message);
+    if (failures == 30) $display("further failures are counted but not printed");
+  endtask
+
+  task automatic check(input bit good, input string message);
+    checks = checks + 1;
+    if (!good) fail(message);
+  endtask
+
+  function automatic integer below(input integer limit);
+    below = $unsigned($random(seed)) % limit;
+  endfunction
+
+  // CLOCK
+  real half_period = 50.0;               // 10 MHz
+  bit  clock_on = 1'b1;
+  real next_rise = 0.0, last_rise = -1.0;
+
+  initial forever begin
+    wait (clock_on);
+    next_rise = $realtime + half_period;
+    #(half_period) clk = 1'b1;
+    last_rise = $realtime;
+    #(half_period) clk = 1'b0;
+  end
+
+  // REFERENCE MODEL
+  // On each edge the sequence acts on the samples held before it, then CODE moves one stage on.
+  logic [2:0] seen_first, seen_second, seen_before;
+  integer     release_edges;             // edges before the sequence leaves reset
+  logic [2:0] model_code, model_next;
+  bit         model_busy, model_ready;
+
+  always @(posedge clk or negedge rst_n) begin : model_step
+    bit agreed;
+    if (!rst_n) begin
+      seen_first = 3'd0;
+      seen_second = 3'd0;
+      seen_before = 3'd0;
+      release_edges = 2;
+      model_code = 3'd0;
+      model_next = 3'd0;
+      model_busy = 1'b0;
+      model_ready = 1'b0;
+    end else begin
+      agreed = (seen_second == seen_before);
+      if (release_edges > 0) begin
+        release_edges = release_edges - 1;
+      end else if (model_busy) begin
+        model_code = model_next;
+        model_busy = 1'b0;
+        model_ready = agreed && seen_second == model_code;
+      end else if (agreed && seen_second != model_code) begin
+        model_next = seen_second;
+        model_busy = 1'b1;
+        model_ready = 1'b0;
+      end else begin
+        model_ready = agreed && seen_second == model_code;
+      end
+      seen_before = seen_second;
+      seen_second = seen_first;
+      seen_first = code;
+    end
+  end
+
+  // Between the two steps the groups that change are open on both sides.
+  function automatic logic [5:0] model_switches();
+    logic [2:0] turning_off, turning_on;
+    turning_off = model_busy ? model_code & ~model_next : 3'b000;
+    turning_on  = model_busy ? ~model_code & model_next : 3'b000;
+    model_switches = {model_code & ~turning_off, ~model_code & ~turning_on};
+  endfunction
+
+  // CHECKS ON EVERY OUTPUT STEP
+  // The check waits 1 ps so that every output of one step has landed. An asynchronous reset
+  // drops CONN and raises HOLD at once, so break before make is judged only out of reset.
+  logic [2:0] last_conn = 3'b000, last_hold = 3'b111;
+
+  always @(conn or hold or ready) begin : output_step
+    logic [2:0] made, broken;
+    #0.001;
+    if (reset_seen) begin
+      check((^{conn, hold, ready}) !== 1'bx, $sformatf("unknown output conn=%b hold=%b ready=%b", conn, hold, ready));
+      check((conn & hold) === 3'b000, $sformatf("CONN and HOLD high together, conn=%b hold=%b", conn, hold));
+      if (rst_n === 1'b1) begin
+        made = (conn & ~last_conn) | (hold & ~last_hold);
+        broken = (last_conn & ~conn) | (last_hold & ~hold);
+        if (made != 3'b000)
+          check(broken == 3'b000, $sformatf("switches closed in the step that opened others, conn %b to %b, hold %b to %b",
+                                            last_conn, conn, last_hold, hold));
+        if ((conn & ~last_conn) != 3'b000)
+          check((conn & ~model_code) == 3'b000, $sformatf("CONN closed while a group turning off was connected, conn=%b code=%0d",
+                                                          conn, model_code));
+      end
+      last_conn = conn;
+      last_hold = hold;
+    end
+  end
+
+  // CHECKS AFTER EVERY EDGE
+  integer floating_edges [0:2];
+  integer group;
+
+  initial for (group = 0; group < 3; group++) floating_edges[group] = 0;
+
+  always @(posedge clk or negedge rst_n) begin : edge_checks
+    logic [5:0] want;
+    integer i;
+    #0.001;
+    if (reset_seen) begin
+      want = model_switches();
+      check({conn, hold} === want, $sformatf("conn=%b hold=%b, model conn=%b hold=%b", conn, hold, want[5:3], want[2:0]));
+      check(ready === model_ready, $sformatf("ready=%b, model %b", ready, model_ready));
+    end
+    for (i = 0; i < 3; i++) begin
+      if (rst_n === 1'b1 && conn[i] === 1'b0 && hold[i] === 1'b0) begin
+        floating_edges[i] = floating_edges[i] + 1;
+        check(floating_edges[i] <= 1, $sformatf("group %0d floating over %0d edges", i, floating_edges[i]));
+      end else begin
+        floating_edges[i] = 0;
+      end
+    end
+  end
+
+  // READY WITHIN FIVE EDGES
+  integer edges_since_change = 0;
+  bit     change_done = 1'b1;
+
+  always @(code or posedge rst_n) begin
+    edges_since_change = 0;
+    change_done = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    #0.001;
+    if (rst_n === 1'b1 && !change_done) begin
+      edges_since_change = edges_since_change + 1;
+      if (ready === 1'b1 && conn === code && hold === ~code) begin
+        change_done = 1'b1;
+        checks = checks + 1;
+      end else if (edges_since_change >= 5) begin
+        change_done = 1'b1;
+        check(1'b0, $sformatf("code %0d not applied with READY five edges after a change", code));
+      end
+    end
+  end
+
+  // STIMULUS HELPERS
+  // Stimulus never lands on a rising edge, where its order against the flops would be a race.
+  task automatic clear_of_edges();
+    if (($realtime - next_rise < 0.002 && next_rise - $realtime < 0.002) ||
+        ($realtime - last_rise < 0.002 && last_rise - $realtime < 0.002))
+      #0.005;
+  endtask
+
+  task automatic wait_edges(input integer count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Go to a point offset ns after a rising edge, or before the following one when negative.
+  task automatic near_edge(input real offset);
+    @(posedge clk);
+    if (offset >= 0.0) #(offset);
+    else #(2.0 * half_period + offset);
+  endtask
+
+  function automatic real random_offset();
+    case (below(4))
+      0: random_offset = 0.05 * (1 + below(40));
+      1: random_offset = -0.05 * (1 + below(40));
+      default: random_offset = (0.02 + 0.96 * below(1000) / 1000.0) * 2.0 * half_period;
+    endcase
+  endfunction
+
+  // Bits that change move one at a time, spread ns apart, starting from a random bit.
+  task automatic apply_code(input logic [2:0] next, input real spread);
+    integer start, k, i;
+    start = below(3);
+    for (k = 0; k < 3; k++) begin
+      i = (start + k) % 3;
+      if (code[i] !== next[i]) begin
+        clear_of_edges();
+        code[i] = next[i];
+        if (spread > 0.0) #(spread);
+      end
+    end
+  endtask
+
+  function automatic real random_spread();
+    case (below(4))
+      0: random_spread = 0.01 * (1 + below(500));
+      1: random_spread = (0.1 + 0.9 * below(1000) / 1000.0) * 2.0 * half_period;
+      default: random_spread = 0.0;
+    endcase
+  endfunction
+
+  task automatic expect_settled(input string what);
+    check(conn === code && hold === ~code && ready === 1'b1,
+          $sformatf("%s: conn=%b hold=%b ready=%b with code %0d", what, conn, hold, ready, code));
+  endtask
+
+  task automatic set_period(input real period);
+    @(posedge clk);
+    clock_on = 1'b0;
+    #(half_period + 1.0);
+    half_period = period / 2.0;
+    clock_on = 1'b1;
+  endtask
+
+  task automatic pulse_reset(input real low_time);
+    clear_of_edges();
+    rst_n = 1'b0;
+    #0.01;
+    check(conn === 3'b000 && hold === 3'b111 && ready === 1'b0,
+          $sformatf("asynchronous reset: conn=%b hold=%b ready=%b", conn, hold, ready));
+    #(low_time);
+    clear_of_edges();
+    rst_n = 1'b1;
+  endtask
+
+  // SCENARIOS
+  task automatic random_changes(input integer count);
+    repeat (count) begin
+      near_edge(random_offset());
+      apply_code(below(8), random_spread());
+      wait_edges(1 + below(8));
+    end
+    wait_edges(6);
+    expect_settled("random changes");
+  endtask
+
+  // A glitch either spans exactly one rising edge or falls between two.
+  task automatic glitches(input integer count);
+    logic [2:0] old_code;
+    integer k;
+    repeat (count) begin
+      wait_edges(6);
+      old_code = code;
+      if (below(3) == 0) begin
+        near_edge((0.1 + 0.3 * below(100) / 100.0) * 2.0 * half_period);
+        code = old_code ^ (1 + below(7));
+        #((0.1 + 0.4 * below(100) / 100.0) * 2.0 * half_period);
+      end else begin
+        near_edge(-(0.05 + 0.4 * below(100) / 100.0) * 2.0 * half_period);
+        code = old_code ^ (1 + below(7));
+        @(posedge clk);
+        #((0.05 + 0.4 * below(100) / 100.0) * 2.0 * half_period);
+      end
+      code = old_code;
+      for (k = 0; k < 8; k++) begin
+        @(posedge clk);
+        #0.001;
+        check(conn === old_code && hold === ~old_code, $sformatf("one-sample glitch taken: conn=%b hold=%b, code %0d", conn, hold, old_code));
+      end
+      expect_settled("after a glitch");
+    end
+  endtask
+
+  task automatic resets(input integer count);
+    repeat (count) begin
+      near_edge(random_offset());
+      apply_code(below(8), below(2) ? 0.0 : random_spread());
+      wait_edges(below(6));
+      #((0.02 + 0.96 * below(1000) / 1000.0) * 2.0 * half_period);
+      if (below(4) == 0) fork
+        pulse_reset((0.1 + 3.0 * below(1000) / 1000.0) * 2.0 * half_period);
+        #(0.5 * half_period) apply_code(below(8), 0.0);
+      join
+      else pulse_reset((0.1 + 3.0 * below(1000) / 1000.0) * 2.0 * half_period);
+      wait_edges(6);
+      expect_settled("after a reset");
+    end
+  endtask
+
+  task automatic clock_stops(input integer count);
+    logic [2:0] old_code, new_code;
+    repeat (count) begin
+      // stopped three edges into a change
+      wait_edges(6);
+      old_code = code;
+      new_code = old_code ^ (1 + below(7));
+      near_edge(random_offset());
+      apply_code(new_code, 0.0);
+      wait_edges(3);
+      clock_on = 1'b0;
+      #(20000.0 + 1000.0 * below(20));
+      check(ready === 1'b0 && conn === old_code && hold === ~old_code,
+            $sformatf("clock stopped three edges into %0d to %0d: conn=%b hold=%b ready=%b", old_code, new_code, conn, hold, ready));
+      clock_on = 1'b1;
+      wait_edges(2);
+      #0.001;
+      expect_settled("two edges after the restart");
+
+      // stopped with READY high, then a new code while stopped
+      wait_edges(2);
+      clock_on = 1'b0;
+      #(10000.0);
+      apply_code(below(8), below(2) ? 0.0 : 1.0 + below(100));
+      #(10000.0);
+      clock_on = 1'b1;
+      wait_edges(5);
+      #0.001;
+      expect_settled("five edges after a restart with a new code");
+    end
+  endtask
+
+  // The case of a code bus skewed by one period: 3 to 4 reads 7 or 0 for one sample.
+  task automatic review_skew();
+    logic [2:0] transient;
+    integer k;
+    for (k = 0; k < 2; k++) begin
+      near_edge(random_offset());
+      apply_code(3'd3, 0.0);
+      wait_edges(6);
+      near_edge(-1.0);
+      transient = (k == 0) ? 3'd7 : 3'd0;
+      code = transient;
+      near_edge(-1.0);
+      code = 3'd4;
+      repeat (8) begin
+        @(posedge clk);
+        #0.001;
+        check({conn, hold} !== {transient, ~transient}, $sformatf("the one-sample code %0d was applied", transient));
+      end
+      expect_settled("skewed change 3 to 4");
+    end
+  endtask
+
+  // RUN
+  initial begin
+    if ($value$plusargs("seed=%d", seed)) $display("seed %0d", seed);
+
+    // POWER-UP
+    #1 rst_n = 1'b0;
+    reset_seen = 1'b1;
+    code = below(8);
+    #(317.0);
+    clear_of_edges();
+    rst_n = 1'b1;
+    wait_edges(6);
+    expect_settled("first code after reset");
+
+    // 10 MHZ
+    random_changes(400);
+    glitches(60);
+    review_skew();
+    resets(80);
+    clock_stops(10);
+
+    // 0.1 MHZ
+    set_period(10000.0);
+    random_changes(40);
+    glitches(10);
+    review_skew();
+    resets(10);
+    clock_stops(4);
+
+    // PERIODS BETWEEN
+    repeat (10) begin
+      set_period(100.0 * (1 + below(100)));
+      random_changes(10);
+      resets(2);
+    end
+
+    $display("olpf_ctrl self-check: %0d checks, %0d failures", checks, failures);
+    $finish;
+  end
+
+  // A bench that stops short must not pass.
+  initial begin
+    #(50_000_000.0);
+    fail("the bench did not finish");
+    $display("olpf_ctrl self-check: %0d checks, %0d failures", checks, failures);
+    $finish;
+  end
+
+endmodule
