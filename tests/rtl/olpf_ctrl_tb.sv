@@ -110,7 +110,7 @@ module olpf_ctrl_tb;
           check(broken == 3'b000, $sformatf("switches closed in the step that opened others, conn %b to %b, hold %b to %b",
                                             last_conn, conn, last_hold, hold));
         if ((conn & ~last_conn) != 3'b000)
-          check((conn & ~model_code) == 3'b000, $sformatf("CONN closed while a group turning off was connected, conn=%b code=%0d",
+          check((conn & ~model_code) == 3'b000, $sformatf("CONN closed on a group outside the applied code, conn=%b code=%0d",
                                                           conn, model_code));
       end
       last_conn = conn;
