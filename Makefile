@@ -47,13 +47,34 @@ sim: build layout
 response: build layout
 	signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
 
-# DATASHEET PLOT
-# The response bench writes its curves beside its log, and the plot names the run that made them.
-RESPONSE_RUN := build/signoff/olpf.sim.response/spec/response/tt_vin_ofs_0.0
+# DATASHEET
+# Every plot and table of the datasheet is drawn from these runs, outside CI. The commit goes beside
+# the runs first, and reads -dirty when the tree has changes, so that each plot names its sources.
+# NOISE_RUN names the run folder of the model bench once it writes its noise curves.
+DATASHEET_CONFIG := sweeps/datasheet.toml
+DATASHEET_RUNS ?= build/datasheet
+DATASHEET_SIM := signoff sim $(DATASHEET_CONFIG) -j 3
+NOISE_RUN ?=
+comma := ,
 
-datasheet: response
-	python3 scripts/plot_response.py $(RESPONSE_RUN) doc/plots/response_tt.png \
-	  --title "signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 (extracted core)"
+# The command is kept beside its runs, since signoff empties the folder when it starts. signoff sim
+# exits non-zero when a row misses, and the datasheet shows misses too (psr_100k at fast, and
+# corner_accuracy away from tt), so its status is not used. The generator fails instead on any
+# missing figure or curve and on any error line in a run's log.
+define datasheet_sim
+	-$(DATASHEET_SIM) $(2) --out $(DATASHEET_RUNS)/$(1)
+	echo "$(DATASHEET_SIM) $(2)" > $(DATASHEET_RUNS)/$(1)/command
+endef
+
+datasheet: build layout layout_plot
+	rm -rf $(DATASHEET_RUNS)
+	mkdir -p $(DATASHEET_RUNS)
+	git describe --always --dirty --abbrev=7 > $(DATASHEET_RUNS)/commit
+	$(call datasheet_sim,ac,response psr --corner tt$(comma)slow$(comma)fast --at vin_ofs=0)
+	$(call datasheet_sim,step,settle_step --corner tt$(comma)slow$(comma)fast --at vin_ofs=-0.05$(comma)0.05)
+	$(call datasheet_sim,offset,offset --corner tt --samples 30)
+	$(call datasheet_sim,tt,supply settle_clkstop --corner tt --samples 0)
+	python3 scripts/datasheet.py draw $(DATASHEET_RUNS) $(if $(NOISE_RUN),--noise $(NOISE_RUN))
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI.

@@ -34,6 +34,11 @@ foreach k 0 1 2 3 4 5 6 7
   end
   ac dec 20 1k 100meg
 
+  * CURVES FOR THE DATASHEET
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psr_code{$k}.dat vdb(vout) vdb(xdut.vmid)
+
   * REJECTION
   * VMID is printed too, since its ripple reaches VOUT through the parasitic at VC.
   meas ac gain_100k$k find vdb(vout) at=100k

@@ -32,7 +32,7 @@ foreach k 0 1 2 3 4 5 6 7
   if ib < ib_floor
     echo "ERROR: bias current of code $k is below half of its expected value"
   end
-  ac dec 100 100 10meg
+  ac dec 100 100 100meg
 
   * CURVE FOR THE DATASHEET
   set wr_singlescale
