@@ -49,7 +49,8 @@ response: build layout
 
 # DATASHEET
 # Every plot and table of the datasheet is drawn from these runs, outside CI. The commit goes beside
-# the runs first, and reads -dirty when the tree has changes, so that each plot names its sources.
+# the runs first so that each plot names its sources. It reads -dirty when anything outside doc/
+# differs from it, since the layout plot has already rewritten its PNG by then.
 # NOISE_RUN names the run folder of the model bench once it writes its noise curves.
 DATASHEET_CONFIG := sweeps/datasheet.toml
 DATASHEET_RUNS ?= build/datasheet
@@ -69,7 +70,8 @@ endef
 datasheet: build layout layout_plot
 	rm -rf $(DATASHEET_RUNS)
 	mkdir -p $(DATASHEET_RUNS)
-	git describe --always --dirty --abbrev=7 > $(DATASHEET_RUNS)/commit
+	{ git describe --always --abbrev=7 | tr -d '\n'; git diff --quiet HEAD -- . ':!doc' || printf -- -dirty; echo; } \
+	  > $(DATASHEET_RUNS)/commit
 	$(call datasheet_sim,ac,response psr --corner tt$(comma)slow$(comma)fast --at vin_ofs=0)
 	$(call datasheet_sim,step,settle_step --corner tt$(comma)slow$(comma)fast --at vin_ofs=-0.05$(comma)0.05)
 	$(call datasheet_sim,offset,offset --corner tt --samples 30)
