@@ -17,6 +17,14 @@ END_MARK = "<!-- end of generated {name} -->"
 
 
 # READING RUNS
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_columns(path):
     """Columns of a wrdata file with a name line, keyed by vector name."""
     with open(path) as handle:
@@ -32,7 +40,7 @@ def read_columns(path):
             if len(row) != len(names):
                 raise ValueError(f"{path}:{number}: {len(row)} fields under {len(names)} names")
             rows.append(row)
-    if len(names) < 2 or len(set(names)) != len(names) or not rows:
+    if len(names) < 2 or len(set(names)) != len(names) or not rows or any(map(is_number, names)):
         raise ValueError(f"{path}: expected a name line and rows of two or more columns")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 

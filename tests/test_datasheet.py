@@ -51,6 +51,13 @@ class ReadCurves(unittest.TestCase):
         with self.assertRaises(OSError):
             datasheet.read_curves(CASES / "response_code_missing")
 
+    def test_missing_name_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder, "noise_code0.dat")
+            path.write_text("1e3 2e-7\n1e4 1e-7\n")
+            with self.assertRaises(ValueError):
+                datasheet.read_curve(path)
+
     def test_short_row_fails(self):
         with self.assertRaises(ValueError):
             datasheet.read_columns(CASES / "datasheet_garbled" / "settle_step.dat")
@@ -206,6 +213,16 @@ class DatasheetText(unittest.TestCase):
 
 
 class NoiseHook(unittest.TestCase):
+    def test_noise_curves_are_drawn(self):
+        with tempfile.TemporaryDirectory() as folder:
+            pathlib.Path(folder, "commit").write_text("0000000\n")
+            for code in (0, 7):
+                pathlib.Path(folder, f"noise_code{code}.dat").write_text("frequency density\n1e3 2e-7\n1e4 1e-7\n")
+            sheet = datasheet.Datasheet(folder, folder)
+            sheet.noise(folder)
+            self.assertTrue(pathlib.Path(folder, "noise.png").is_file())
+            self.assertIn("plots/noise.png", sheet.blocks["noise plot"])
+
     def test_missing_noise_curves_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             pathlib.Path(folder, "commit").write_text("0000000\n")
