@@ -6,7 +6,9 @@
 ain [CLK RST_N CODE2 CODE1 CODE0] [clk_d rst_n_d code2_d code1_d code0_d] olpf_logic_in
 actrl [clk_d rst_n_d code2_d code1_d code0_d] [conn2_d conn1_d conn0_d hold2_d hold1_d hold0_d ready_d] olpf_ctrl_rtl
 aout [conn2_d conn1_d conn0_d hold2_d hold1_d hold0_d ready_d] [conn2_l conn1_l conn0_l hold2_l hold1_l hold0_l ready_l] olpf_logic_out
-.model olpf_logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* One threshold at mid-rail. A band between two thresholds hands the RTL an unknown on every CLK edge,
+* and Icarus takes both 0 to x and x to 1 as rising edges, so one edge would advance olpf_ctrl twice.
+.model olpf_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model olpf_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * SWITCH AND STATUS DRIVERS

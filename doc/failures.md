@@ -224,3 +224,10 @@ whose log grid interpolates.
   right after their analysis, or carried in `set` variables.
 - **`ln` as a parameter name.** ngspice gave "Formula() error" on `l={ln}`, since `ln` is a function.
   Fix: renamed.
+- **One CLK edge counted twice in d_cosim.** The adc_bridge on the logic inputs of olpf read 0.3 VDD
+  to 0.7 VDD as unknown, and Icarus takes both 0 to x and x to 1 as rising edges. olpf_ctrl then ran
+  its break and its make a few ns apart, and the settle_clkstop bench of `make datasheet` (tt, commit
+  28f9304) found code 7 fully applied after three CLK edges, with READY high. The settle bench had
+  passed, since it only needs the code to load. Fix: both thresholds at 0.5 VDD. The same tt run then
+  reads READY low, CONN at code 0 and HOLD at code 7, and the settle bench still reads a k ratio error
+  of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`).
