@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RTL := rtl/olpf_ctrl.sv
 VVP := build/rtl/olpf_ctrl.vvp
 
-.PHONY: all setup build layout layout_plot sim response datasheet crossings signoff test clean
+.PHONY: all setup build layout layout_plot sim response model_offset datasheet crossings signoff test clean
 
 all: build
 
@@ -46,6 +46,12 @@ sim: build layout
 
 response: build layout
 	signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
+
+# MODEL OFFSET
+# Thirty mismatch copies of the conveyor and the OTA in one deck take about four minutes, so the
+# model bench in CI runs without them.
+model_offset: build layout
+	signoff sim signoff/olpf.toml model --corner tt --at offset_samples=30 --out build/model_offset
 
 # DATASHEET PLOT
 # The response bench writes its curves beside its log, and the plot names the run that made them.

@@ -10,8 +10,8 @@ if command -v apt-get >/dev/null; then
 fi
 
 # PYTHON PACKAGES
-# matplotlib draws the datasheet plot; the tests use only the standard library.
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+# matplotlib draws the datasheet plot, and numpy carries the model and its tests.
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy
 
 # TOOLS THAT COME WITH THE MACHINE
 # ngspice with d_cosim, Icarus Verilog with libvvp, Magic, Netgen and KLayout are built for this
