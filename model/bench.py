@@ -10,7 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import netlists  # noqa: E402
 from olpf_model import (BOLTZMANN, NODES, Network, ResultError, closed_form_response, complex_column,  # noqa: E402
-                        corner_frequency, integrated_noise, offset_sigma, read_table, thermal_sources)
+                        corner_frequency, ideal_corner, integrated_noise, offset_sigma, read_table,
+                        thermal_sources)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -19,6 +20,8 @@ LOAD_FARAD = 1e-12  # cload of whole_ip.sp
 SOURCE_OHM = 1e3  # rsrc of whole_ip.sp
 NOISE_CODES = (0, 7)
 NOISE_BAND = (1.0, 1e6)
+OFFSET_BATCH = 6
+OFFSET_SEED = 101
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -180,7 +183,7 @@ def run_deck(template, name, includes, directory, replace=None):
     errors = [line for line in log_text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     if status.returncode != 0 or errors:
         raise ResultError(f"{name} failed (exit {status.returncode}): " + "; ".join(errors[:3]))
-    if f"{name.replace('_', ' ')} done" not in log_text:
+    if f"{template[:-3].replace('_', ' ')} done" not in log_text:
         raise ResultError(f"{name} stopped before its end, see {log_path}")
     return log_text
 
@@ -308,10 +311,10 @@ def model_noise(network, blocks, bank, noise, temperature_k):
 OFFSET_PORTS = {"n1": ("vy", "voutn"), "vc": ("vzp", "vinp"), "vout": ("vvout", "voutp")}
 
 
-def offset_deck_parts(samples):
-    copies = "\n".join(f"xs{index} vdd 0 model_offset_sample" for index in range(samples))
+def offset_deck_parts(first, last):
+    copies = "\n".join(f"xs{index} vdd 0 model_offset_sample" for index in range(first, last))
     prints = []
-    for index in range(samples):
+    for index in range(first, last):
         prints.append(f"if -i(v.xs{index}.vib) < ib_floor")
         prints.append(f'  echo "ERROR: bias current of offset sample {index} is below half of its expected value"')
         prints.append("end")
@@ -320,6 +323,17 @@ def offset_deck_parts(samples):
             prints.append(f"let offset_{node}_{index} = {terms}")
         prints.append(f"print " + " ".join(f"offset_{node}_{index}" for node in OFFSET_PORTS))
     return {"@SAMPLES@": copies, "@PRINTS@": "\n".join(prints)}
+
+
+def seeded_header(header_path, directory, seed):
+    """A copy of the corner's header with another seed, since a later .option seed leaves the draws as they were."""
+    text, count = re.subn(r"^\.option seed=.*$", f".option seed={seed}", read(header_path), flags=re.M | re.I)
+    if count != 1:
+        raise ResultError(f"{header_path} holds {count} seed options, not one")
+    path = os.path.join(directory, f"header_seed{seed}.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def offset_currents(log_text, samples):
@@ -412,8 +426,12 @@ def main():
     offset_samples = int(requested)
     if offset_samples != requested or offset_samples == 1 or offset_samples < 0:
         raise ResultError(f"offset_samples = {requested} is not a count of two or more")
-    if offset_samples:
-        offset_log = run_deck("offset.sp", "offset", base, directory, offset_deck_parts(offset_samples))
+    # Thirty copies in one deck hold over 5 GB, so they run in batches, each with a seed of its own.
+    offset_log = ""
+    for batch, first in enumerate(range(0, offset_samples, OFFSET_BATCH)):
+        header = seeded_header(env["SIGNOFF_HEADER"], directory, OFFSET_SEED + batch)
+        offset_log += run_deck("offset.sp", f"offset{batch}", [header] + base[1:], directory,
+                               offset_deck_parts(first, min(first + OFFSET_BATCH, offset_samples)))
 
     # WHOLE IP
     run_noise = corner == "tt"
@@ -448,6 +466,9 @@ def main():
         rz_cu = (1 / banks[code][0][high]).real * cl
         closed = closed_form_response(freqs, params["r"], params["r1eff"], params["gm"], cl, cs,
                                       params["alpha_zp"], params["alpha_zn"], params["tau"], rz_cu)
+        f0, q = ideal_corner(params["r"], params["r1eff"] / params["alpha_zp"], params["gm"], math.sqrt(cl * cs), 0)
+        print(f"ideal_f0_code{code}_hz = {f0:.1f}")
+        print(f"ideal_q = {q:.4f}")
         print(f"closed_form_fc{code}_hz = {corner_frequency(freqs, closed):.1f}")
         print(f"model_cl{code}_pf = {cl * 1e12:.3f}")
         print(f"model_cs{code}_pf = {cs * 1e12:.3f}")

@@ -246,6 +246,18 @@ class Offset(unittest.TestCase):
         with self.assertRaises(ResultError):
             bench.model_offset(self.ideal_network(), self.log("vc", [1e-9, -1e-9]), 3)
 
+    def test_seeded_header(self):
+        with tempfile.TemporaryDirectory() as directory:
+            header = os.path.join(directory, "header.spice")
+            with open(header, "w") as handle:
+                handle.write("* tt\n.option seed=1 \n.temp 27\n")
+            with open(bench.seeded_header(header, directory, 102)) as handle:
+                self.assertEqual(handle.read(), "* tt\n.option seed=102\n.temp 27\n")
+            with open(header, "w") as handle:
+                handle.write("* tt\n.temp 27\n")
+            with self.assertRaises(ResultError):
+                bench.seeded_header(header, directory, 102)
+
     def test_terms(self):
         inductor, output = offset_sigma(R, R1 + RX, 0.8e-3, 2e-9)
         self.assertAlmostEqual(inductor, 2.154e-3, delta=2e-6)

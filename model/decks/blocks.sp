@@ -45,6 +45,8 @@ xr1check r1_a r1_b 0 olpf_r1
 cr1check r1_b 0 1p
 
 * BANKS
+* The C_L and C_S instances are copied from olpf_core and olpf_analog into block_parts.spice,
+* with the extracted capacitors that fall inside the blocks.
 vcl cl_top 0 dc {vdd/2} ac 0
 vcs cs_top 0 dc {vdd/2+vin_ofs} ac 0
 vmid vmid 0 dc {vdd/2}

@@ -27,7 +27,8 @@ The network treats VMID as AC ground and drives VIN through the 1 kOhm source of
 | `model_tuning_ratio` | model corner of code 0 over that of code 7 |
 | `model_r_kohm`, `model_r1_kohm`, `model_rx_kohm`, `model_r1eff_kohm`, `model_gm_us`, `model_alpha_zp`, `model_alpha_zn` | block parameters at 100 Hz |
 | `model_tau_us` | loop delay, from the phase of gm alpha_zp at 40 kHz |
-| `closed_form_fcK_hz`, `model_clK_pf`, `model_csK_pf`, `model_rz_cuK_us` | the closed form with these parameters at codes 0 and 7 |
+| `ideal_f0_codeK_hz`, `ideal_q` | f0 and Q of the ideal filter with these parameters and the bank capacitances, codes 0 and 7 |
+| `closed_form_fcK_hz`, `model_clK_pf`, `model_csK_pf`, `model_rz_cuK_us` | the closed form with the loop delay, the R_z zero and the Z- loss, codes 0 and 7 |
 | `r1_noise_ratio` | .noise of R1 over 4 k T R1, which must be near 1 before any noise figure is trusted |
 | `noise_codeK_1k_{model,transistors}_nv_rthz`, `noise_codeK_rms_{model,transistors}_uv` | output noise density at 1 kHz and its integral from 1 Hz to 1 MHz, codes 0 and 7, tt only |
 | `model_offset_mv`, `model_vout_vin_mv` | sigma of V(N1) - V(VOUT) and of VOUT - VIN, only with `offset_samples` set |
@@ -44,4 +45,4 @@ Both noise figures are small-signal .noise results. The model takes the thermal 
 
 ## Offset
 
-`make model_offset` runs the bench at tt with `--at offset_samples=30`. Thirty copies of the conveyor with R1, the OTA and the bias are placed in one deck with the kit's mismatch switched on, every port held at its quiescent voltage. Their error currents drive the network at its lowest frequency, where the integrator sets VC. This covers V_XY, the Z+ and Z- copies and both OTA outputs, with the OTA input offset integrated away. It leaves out switch leakage and the VMID buffer, and it uses the schematic blocks, since the extraction adds capacitance only. The deck takes about four minutes, so CI runs the bench without it.
+`make model_offset` runs the bench at tt with `--at offset_samples=30`. Thirty copies of the conveyor with R1, the OTA and the bias are simulated with the kit's mismatch switched on, every port held at its quiescent voltage, six copies to a deck with a fixed seed for each deck. Their error currents drive the network at its lowest frequency, where the integrator sets VC. This covers V_XY, the Z+ and Z- copies and both OTA outputs, with the OTA input offset integrated away. It leaves out switch leakage and the VMID buffer, and it uses the schematic blocks, since the extraction adds capacitance only. The decks take about four minutes, so CI runs the bench without them.
