@@ -16,8 +16,11 @@ from olpf_model import (BOLTZMANN, NODES, Network, ResultError, closed_form_resp
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 CODES = range(8)
-LOAD_FARAD = 1e-12  # cload of whole_ip.sp
-SOURCE_OHM = 1e3  # rsrc of whole_ip.sp
+
+# The network takes the source and the load from the whole-IP deck that it is compared with.
+WHOLE_IP = open(os.path.join(DECKS, "whole_ip.sp")).read()
+LOAD_FARAD = netlists.parse_value(re.search(r"^cload vout 0 (\S+)", WHOLE_IP, re.M).group(1))
+SOURCE_OHM = netlists.parse_value(re.search(r"^rsrc src vin (\S+)", WHOLE_IP, re.M).group(1))
 NOISE_CODES = (0, 7)
 NOISE_BAND = (1.0, 1e6)
 OFFSET_BATCH = 6
