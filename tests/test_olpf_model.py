@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import netlists  # noqa: E402
 from olpf_model import (BOLTZMANN, Network, ResultError, closed_form_response, corner_frequency,  # noqa: E402
                         ideal_corner, offset_sigma, read_table, thermal_sources)
 
@@ -170,6 +171,54 @@ class NodalNetwork(unittest.TestCase):
         self.assertAlmostEqual(density[0] / math.sqrt(4 * BOLTZMANN * 300 * (R + 1e3)), 1, delta=1e-3)
 
 
+SMALL_NETLIST = """.subckt olpf_core N1 VOUT VMID VDD VSS
+X1 net_1 xcl_g0 VSS sky130_fd_pr__res_high_po_0p35 l=41
+X2 xcl_p0 vc VSS sky130_fd_pr__res_high_po_0p35 l=58
+C1 N1 VSS 1e-13
+C2 N1 xccii_phigh 3e-14
+C3 vc VOUT 2e-16
+C4 net_1 VMID 5.7e-13
+C5 xota_ca vc 4e-15
+C6 xccii_dn xota_ga 1e-15
+C7 x VSS 2e-13
+C8 net_9 VSS 1e-12
+.ends
+.subckt olpf_ccii Y X ZP ZN VDD VSS NB PB
+xpya pyd Y phigh phigh sky130_fd_pr__pfet_01v8_lvt w=60 l=2
+xm1 dn dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt olpf_r1 A B VSS
+xr1a A r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=188.5
+.ends
+.subckt olpf_ota INP INN OUTP OUTN VDD VSS NB
+XI1 CA INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=2
+XNA TA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=11
+.ends
+.subckt olpf_bank_rz TOP RET HOLDV VDD VSS
+XZ0 TOP P0 VSS sky130_fd_pr__res_high_po_0p35 l=58
+XZ1 G0 P1 VSS sky130_fd_pr__res_high_po_0p35 l=41
+XU0 P0 RET olpf_bank_unit
+XU1 P1 RET olpf_bank_unit
+.ends
+"""
+
+
+class Parasitics(unittest.TestCase):
+    def test_placement_by_net_name(self):
+        network, deck = bench.place_parasitics(SMALL_NETLIST, netlists.subckt_bodies(SMALL_NETLIST))
+        self.assertIn(("n1", None, 1e-13), network)
+        self.assertIn(("vc", "vout", 2e-16), network)
+        lines = set(deck.splitlines())
+        self.assertIn("cx0 xccii.phigh ccii_y 3.000000e-14", lines)
+        self.assertIn("cx1 xcl.p1 0 5.700000e-13", lines)
+        self.assertIn("cx2 xota.ca ota_inp 4.000000e-15", lines)
+        self.assertIn("cx3 xccii.dn 0 1.000000e-15", lines)
+        self.assertIn("cx4 xota.ga 0 1.000000e-15", lines)
+        self.assertIn("cx5 ccii_x 0 2.000000e-13", lines)
+        self.assertEqual(len(lines), 6)
+        self.assertEqual(len(network), 2)
+
+
 class BrokenResults(unittest.TestCase):
     def broken_set(self, case):
         directory = tempfile.mkdtemp()
@@ -209,6 +258,31 @@ class BrokenResults(unittest.TestCase):
     def test_missing_printed_figure_fails(self):
         with self.assertRaises(ResultError):
             bench.printed("fc0 = 3.9e4\n", "fc1")
+
+    def run_small_deck(self, control):
+        directory = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, directory)
+        with open(os.path.join(directory, "small.sp"), "w") as handle:
+            handle.write(f"* small deck\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\n{control}\n.endc\n.end\n")
+        original = bench.DECKS
+        bench.DECKS = directory
+        self.addCleanup(setattr, bench, "DECKS", original)
+        return bench.run_deck("small.sp", "small", [], directory)
+
+    def test_deck_that_ends_passes(self):
+        self.assertIn("small done", self.run_small_deck('echo "small done"'))
+
+    def test_deck_error_fails(self):
+        with self.assertRaises(ResultError):
+            self.run_small_deck('let x = v(nowhere)\necho "small done"')
+
+    def test_bias_guard_fails(self):
+        with self.assertRaises(ResultError):
+            self.run_small_deck('echo "ERROR: bias current is below half of its expected value"\necho "small done"')
+
+    def test_deck_that_stops_early_fails(self):
+        with self.assertRaises(ResultError):
+            self.run_small_deck("print v(a)")
 
     def test_bench_outside_signoff_exits_nonzero(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
