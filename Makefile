@@ -48,8 +48,8 @@ response: build layout
 	signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
 
 # MODEL OFFSET
-# Thirty mismatch copies of the conveyor and the OTA take about four minutes, so the model bench
-# in CI runs without them.
+# Thirty mismatch copies of the conveyor and the OTA add about two minutes, so the model bench in
+# CI runs without them.
 model_offset: build layout
 	signoff sim signoff/olpf.toml model --corner tt --at offset_samples=30 --out build/model_offset
 

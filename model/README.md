@@ -45,4 +45,4 @@ Both noise figures are small-signal .noise results. The model takes the thermal 
 
 ## Offset
 
-`make model_offset` runs the bench at tt with `--at offset_samples=30`. Thirty copies of the conveyor with R1, the OTA and the bias are simulated with the kit's mismatch switched on, every port held at its quiescent voltage, six copies to a deck with a fixed seed for each deck. Their error currents drive the network at its lowest frequency, where the integrator sets VC. This covers V_XY, the Z+ and Z- copies and both OTA outputs, with the OTA input offset integrated away. It leaves out switch leakage and the VMID buffer, and it uses the schematic blocks, since the extraction adds capacitance only. The decks take about four minutes, so CI runs the bench without them.
+`make model_offset` runs the bench at tt with `--at offset_samples=30`. Thirty copies of the conveyor with R1, the OTA and the bias are simulated with the kit's mismatch switched on, every port held at its quiescent voltage, six copies to a deck with a fixed seed for each deck. Their error currents drive the network at its lowest frequency, where the integrator sets VC. This covers V_XY, the Z+ and Z- copies and both OTA outputs, with the OTA input offset integrated away. It leaves out switch leakage and the VMID buffer, and it uses the schematic blocks, since the extraction adds capacitance only. The decks add about two minutes at tt, so CI runs the bench without them.
