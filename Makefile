@@ -57,11 +57,9 @@ model_offset: build layout
 # Every plot and table of the datasheet is drawn from these runs, outside CI. The commit goes beside
 # the runs first so that each plot names its sources. It reads -dirty when anything outside doc/
 # differs from it, since the layout plot has already rewritten its PNG by then.
-# NOISE_RUN names the run folder of the model bench once it writes its noise curves.
 DATASHEET_CONFIG := sweeps/datasheet.toml
 DATASHEET_RUNS ?= build/datasheet
 DATASHEET_SIM := signoff sim $(DATASHEET_CONFIG) -j 3
-NOISE_RUN ?=
 comma := ,
 
 # The command is kept beside its runs, since signoff empties the folder when it starts. signoff sim
@@ -82,7 +80,8 @@ datasheet: build layout layout_plot
 	$(call datasheet_sim,step,settle_step --corner tt$(comma)slow$(comma)fast --at vin_ofs=-0.05$(comma)0.05)
 	$(call datasheet_sim,offset,offset --corner tt --samples 30)
 	$(call datasheet_sim,tt,supply settle_clkstop --corner tt --samples 0)
-	python3 scripts/datasheet.py draw $(DATASHEET_RUNS) $(if $(NOISE_RUN),--noise $(NOISE_RUN))
+	$(call datasheet_sim,model,model --corner tt$(comma)slow$(comma)fast)
+	python3 scripts/datasheet.py draw $(DATASHEET_RUNS)
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI.

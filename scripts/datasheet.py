@@ -93,10 +93,11 @@ def figure(figures, name, source):
     return figures[name]
 
 
-def run_folder(root, bench, name):
-    """The folder of one signoff run, spec/BENCH/NAME under the --out folder."""
+def run_folder(root, bench, name, log="run.log"):
+    """The folder of one signoff run, spec/BENCH/NAME under the --out folder. A command bench
+    logs to command.log."""
     folder = pathlib.Path(root) / "spec" / bench / name
-    if not (folder / "run.log").is_file():
+    if not (folder / log).is_file():
         raise FileNotFoundError(f"{folder}: no run of {bench} here")
     return folder
 
@@ -435,27 +436,54 @@ class Datasheet:
             table(["figure at tt", "value"], rows), f"From {self.source('tt', 'extracted core')}.",
         ])
 
+    # MODEL
+    def model(self):
+        rows = []
+        for corner in CORNERS:
+            folder = run_folder(self.runs / "model", "model", corner, log="command.log")
+            printed = read_figures(folder / "command.log")
+            row = [corner]
+            for name in ("model_fc0_hz", "transistor_fc0_hz", "model_fc7_hz", "transistor_fc7_hz"):
+                row.append(f"{figure(printed, name, folder)[-1] / 1e3:.2f}")
+            row.append(f"{figure(printed, 'corner_error_pct', folder)[-1]:.2f}")
+            rows.append(row)
+        header = ["corner", "code 0, model (kHz)", "code 0, extracted (kHz)", "code 7, model (kHz)",
+                  "code 7, extracted (kHz)", "worst error over the codes (%)"]
+        self.blocks["model table"] = "\n\n".join([
+            table(header, rows), f"From {self.source('model', 'model against the extracted core')}.",
+        ])
+
     # NOISE
-    def noise(self, folder):
-        if folder is None:
-            self.blocks["noise plot"] = "No model run was given to `make datasheet` (NOISE_RUN), so no noise curve is drawn."
-            return
-        folder = pathlib.Path(folder)
+    # The model bench writes frequency, model and transistor densities at tt only.
+    def noise(self):
+        folder = run_folder(self.runs / "model", "model", "tt", log="command.log")
+        printed = read_figures(folder / "command.log")
         figure_, axes = self.plt.subplots(figsize=(6.4, 3.6), dpi=100)
+        rows = []
         for code in (0, 7):
             path = folder / f"noise_code{code}.dat"
             if not path.is_file():
                 raise FileNotFoundError(f"{path}: the noise curve of code {code} is missing")
-            frequency, density = read_curve(path)
-            axes.loglog(frequency, density, label=f"code {code}")
+            columns = read_columns(path)
+            for name in ("frequency", "model_v_rthz", "transistors_v_rthz"):
+                if name not in columns:
+                    raise ValueError(f"{path}: no column {name}")
+            line, = axes.loglog(columns["frequency"], columns["transistors_v_rthz"], label=f"code {code}, .noise of the whole IP")
+            axes.loglog(columns["frequency"], columns["model_v_rthz"], linestyle="--", color=line.get_color(),
+                        label=f"code {code}, model")
+            rows.append([str(code)] + [
+                f"{figure(printed, f'noise_code{code}_{name}', folder)[-1]:.0f}"
+                for name in ("1k_model_nv_rthz", "1k_transistors_nv_rthz", "rms_model_uv", "rms_transistors_uv")])
         axes.set_xlabel("frequency (Hz)")
         axes.set_ylabel("VOUT noise density (V/sqrt(Hz))")
         axes.grid(True, which="both", linewidth=0.3)
         axes.legend(fontsize=7)
-        title = f"model bench run in {folder}\ncommit {self.commit()}, model"
+        header = ["code", "1 kHz, model (nV/rtHz)", "1 kHz, extracted (nV/rtHz)", "1 Hz to 1 MHz, model (uV rms)",
+                  "1 Hz to 1 MHz, extracted (uV rms)"]
         self.blocks["noise plot"] = "\n\n".join([
-            f"Output noise density of the model bench run in `{folder}` at commit {self.commit()}, model.",
-            self.save(figure_, "noise.png", title),
+            table(header, rows),
+            f"Small-signal .noise at tt from {self.source('model', 'model against the extracted core')}.",
+            self.save(figure_, "noise.png", self.title("model", "small-signal noise, model and extracted core")),
         ])
 
     def write(self, datasheet):
@@ -472,7 +500,8 @@ def draw(args):
     sheet.rejection()
     sheet.dc()
     sheet.code_change()
-    sheet.noise(args.noise)
+    sheet.model()
+    sheet.noise()
     sheet.write(args.datasheet)
 
 
@@ -491,7 +520,6 @@ def main():
     sheet.add_argument("runs", help="the folder that make datasheet gave the runs")
     sheet.add_argument("--plots", default="doc/plots")
     sheet.add_argument("--datasheet", default="doc/datasheet.md")
-    sheet.add_argument("--noise", help="run folder of the model bench with noise_code0.dat and noise_code7.dat")
 
     args = parser.parse_args()
     try:

@@ -212,23 +212,47 @@ class DatasheetText(unittest.TestCase):
             datasheet.replace_block("a\n<!-- end of generated x -->\n", "x", "new")
 
 
-class NoiseHook(unittest.TestCase):
-    def test_noise_curves_are_drawn(self):
+class ModelRuns(unittest.TestCase):
+    FIGURES = ("noise_code{code}_1k_model_nv_rthz = 1200\nnoise_code{code}_1k_transistors_nv_rthz = 1210\n"
+               "noise_code{code}_rms_model_uv = 180\nnoise_code{code}_rms_transistors_uv = 181\n")
+
+    def model_runs(self, folder, curve="frequency model_v_rthz transistors_v_rthz\n1e3 2e-7 2.1e-7\n1e4 1e-7 1.1e-7\n"):
+        pathlib.Path(folder, "commit").write_text("0000000\n")
+        pathlib.Path(folder, "model").mkdir()
+        pathlib.Path(folder, "model", "command").write_text("signoff sim sweeps/datasheet.toml -j 3 model --corner tt\n")
+        run = pathlib.Path(folder, "model", "spec", "model", "tt")
+        run.mkdir(parents=True)
+        run.joinpath("command.log").write_text(self.FIGURES.format(code=0) + self.FIGURES.format(code=7))
+        for code in (0, 7):
+            run.joinpath(f"noise_code{code}.dat").write_text(curve)
+        return run
+
+    def test_noise_curves_and_table_are_drawn(self):
         with tempfile.TemporaryDirectory() as folder:
-            pathlib.Path(folder, "commit").write_text("0000000\n")
-            for code in (0, 7):
-                pathlib.Path(folder, f"noise_code{code}.dat").write_text("frequency density\n1e3 2e-7\n1e4 1e-7\n")
+            self.model_runs(folder)
             sheet = datasheet.Datasheet(folder, folder)
-            sheet.noise(folder)
+            sheet.noise()
             self.assertTrue(pathlib.Path(folder, "noise.png").is_file())
             self.assertIn("plots/noise.png", sheet.blocks["noise plot"])
+            self.assertIn("| 7 | 1200 | 1210 | 180 | 181 |", sheet.blocks["noise plot"])
 
-    def test_missing_noise_curves_fail(self):
+    def test_missing_noise_curve_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.model_runs(folder).joinpath("noise_code7.dat").unlink()
+            with self.assertRaises(FileNotFoundError):
+                datasheet.Datasheet(folder, folder).noise()
+
+    def test_noise_curve_without_transistor_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.model_runs(folder, curve="frequency density\n1e3 2e-7\n1e4 1e-7\n")
+            with self.assertRaises(ValueError):
+                datasheet.Datasheet(folder, folder).noise()
+
+    def test_missing_model_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             pathlib.Path(folder, "commit").write_text("0000000\n")
-            sheet = datasheet.Datasheet(folder, folder)
             with self.assertRaises(FileNotFoundError):
-                sheet.noise(CASES / "response_two_points")
+                datasheet.Datasheet(folder, folder).noise()
 
 
 if __name__ == "__main__":
