@@ -40,6 +40,10 @@ in both the inductor's capacitor bank and the shunt bank, so the -3 dB corner st
 | olpf | `cells/olpf.spice` | VIN VOUT CODE2-0 CLK RST_N READY VDD VSS | the top, with olpf_ctrl through d_cosim and kit buffers on CONN and HOLD |
 | olpf_ctrl | `rtl/olpf_ctrl.sv` | CLK RST_N CODE[2:0] CONN[2:0] HOLD[2:0] READY | code sequencer, break before make over two clocks |
 
+The Python model (`model/olpf_model.py`, with its command bench `model/bench.py`) predicts the
+response, noise and offset from simulations of the blocks at each corner, and `flow/run.sh` takes
+olpf_ctrl through the stock OpenROAD flow on sky130hd.
+
 ## Results
 
 Only `SIGNOFF PASS` from `signoff` is a sign-off. The table below is `spec/table.md` of
@@ -104,7 +108,10 @@ Other targets:
 | `make sim BENCH=psr CORNER=slow` | one bench at one corner (`signoff sim`) |
 | `make signoff` | `signoff run`, whole, on every configuration in `signoff/` |
 | `make build` | compiles `rtl/olpf_ctrl.sv` for ngspice's d_cosim |
-| `make datasheet` | runs the response at tt and redraws `doc/plots/response_tt.png` |
+| `make datasheet` | runs `sweeps/datasheet.toml` (response, rejection, offset, supply, code change, model) and redraws every plot and generated table of the datasheet |
+| `make model_offset` | the model bench at tt with 30 mismatch copies of the CCII and the OTA |
+| `make logic` | the self-checking testbench and the reset test of olpf_ctrl (`signoff sim ... logic`) |
+| `make flow` | olpf_ctrl through the stock OpenROAD flow, with derated slack and its supply current |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make layout` | draws olpf_core in Magic into `build/layout/olpf_core.gds` |
 | `make layout_plot` | redraws `doc/plots/olpf_core_layout.png` from that GDS with KLayout |
@@ -120,6 +127,10 @@ The project needs these tools on the machine, and `make setup` stops if one is m
 - The SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
 - Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`, else `python3`), for the layout,
   its checks and its plot.
+- Yosys (with its built-in slang frontend), OpenROAD and the OpenROAD flow scripts under
+  `$FLOW_HOME`, for olpf_ctrl's flow.
+- Python 3 with numpy and matplotlib, which `make setup` installs with pip, for the model and the
+  datasheet.
 
 ## Layout of the repository
 
@@ -128,9 +139,11 @@ The project needs these tools on the machine, and `make setup` stops if one is m
 | `cells/` | one block a file, hand-written SPICE, as in the block table |
 | `layout/` | Magic Tcl scripts that draw olpf_core from the kit's device generators (`make layout`); the GDS is built, never committed |
 | `rtl/` | olpf_ctrl, the code sequencer |
+| `model/` | the Python model, its command bench and its decks |
+| `flow/` | the OpenROAD flow script of olpf_ctrl, its configuration, constraints and report scripts |
 | `benches/` | plain ngspice decks, one a bench |
 | `signoff/` | the configurations of the IP (`olpf.toml`) and of the drawn core (`olpf_core.toml`), a copy of the locked limits, and the pending list |
 | `tests/` | own tests, planted faults and test inputs |
 | `doc/` | datasheet, design review, design failures, crossings of the ranges |
-| `sweeps/` | the crossings configuration, run by `make crossings` outside CI |
-| `scripts/` | set-up, the datasheet plot and the layout plot |
+| `sweeps/` | the crossings and datasheet configurations, run by `make crossings` and `make datasheet` outside CI |
+| `scripts/` | set-up, the datasheet generator and the layout plot |
