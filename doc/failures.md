@@ -204,6 +204,18 @@ whose log grid interpolates.
   With attempts 4 and 5, psr_100k reads 40.17 dB at fast, 42.57 dB at tt and 44.22 dB at slow, so the
   row is met with little margin at fast. pbias still carries 157 fF to VSS, mostly the fringe of the
   gate poly of its 58 long devices, and removing it would gain about 2 dB at fast.
+- **Supply rejection at fast after the headroom mend, 39.78 dB.** The headroom mend below cost 0.4 dB.
+  The what-if deck of the fast psr run (code 0, plain ngspice on the final extraction) reads 39.77 dB
+  as it stands and 41.21 dB with the 157 fF from pbias to VSS moved to VDD. Moving the VSS share of
+  phigh or pgate to VDD instead loses 3.3 and 5.8 dB, since those nets sit on the n side. A single
+  generator pfet of 13/15 um, extracted alone in Magic, gives its gate 1.90 fF to the substrate
+  although the whole device lies in its well, and 1.30 fF without the bottom row of gate contacts.
+  - Attempt 6 (layout, dropped): the 58 pfets of 13/15 um, all on pbias, drawn with their gate
+    contacted on top only and without the bottom metal1 bar. pbias fell from 157 to 136 fF to VSS
+    (and from 966 to 864 fF to VDD), and psr_100k read 39.95 dB at fast
+    (`signoff sim signoff/olpf.toml psr --corner fast`). The generator's ring is 0.35 um shorter
+    without the bottom row, which put the top gate bar within 0.14 um of the ring's metal1 (464
+    met1.2 errors in Magic). The 0.17 dB did not close the row, so the change was dropped.
 - **Code 0 under-cancelled at slow after the headroom mend.** The wider n level-shift chain of the
   CCII raised the Z+ delay, and the core two-port read 96.09 deg at slow, code 0 (limit 95), with
   92.78 at tt and 91.89 at fast. The higher codes stayed within 1.9 deg of 90. Fix: the fixed-unit
