@@ -61,7 +61,8 @@ First review
      - serious
      - Folded X stage with fast mirrors. The budget itself was too loose, see case 3 below.
      - ``ccii_dc`` prints the Z+ phase at 50 kHz. Rows ``peaking`` and ``inductor_stability`` at
-       every corner. ``model_corner`` is not built yet.
+       every corner. Row ``model_corner`` at every corner, whose model takes the Z+ phase and the
+       node capacitances from block simulations.
    * - 7
      - OTA output and Z- errors reach VOUT - VIN through R.
      - serious
@@ -74,7 +75,9 @@ First review
      - Two-flop synchronizer, a code is taken after two equal samples and latched, reset release
        synchronized.
      - Own test ``olpf_ctrl_reset`` (a one-sample code is never applied, CONN and HOLD never high
-       together, reset released at ten phases). The self-checking logic bench is not built yet.
+       together, reset released at ten phases). Row ``logic_bench``, whose self-checking testbench drives
+       skewed code changes, one-sample glitches and resets in mid-sequence, and the planted fault
+       ``first_step_makes``.
    * - 9
      - An unstable pole pair passes the peaking row.
      - serious
@@ -85,14 +88,16 @@ First review
      - A code change steps VOUT by (VOUT - VMID) dC / C.
      - minor
      - Input DC range narrowed, which bounds the step at 45 mV.
-     - The settle bench changes code 1 to 2 under the filter. The 0 to 7 and 7 to 0 variant is not
-       built yet.
+     - The settle bench changes code 1 to 2 under the filter. The settle_step bench of ``make
+       datasheet`` changes 0 to 7 and 7 to 0 at VIN = VDD/2 +/- 50 mV, at tt, slow and fast, outside
+       CI. The step reads 40.9 to 46.0 mV and recovers within 261 us.
    * - 11
      - A static code with no clock leaves k = 1.
      - minor
      - READY output. CLK must give five edges after a reset or a code change.
-     - Own test ``olpf_ctrl_reset`` counts the edges to READY. The settle variant with CLK stopped
-       after three edges is not built yet.
+     - Own test ``olpf_ctrl_reset`` counts the edges to READY. Row ``logic_bench`` stops CLK three
+       edges into a change. The settle_clkstop bench of ``make datasheet`` (tt, outside CI) reads
+       READY low and code 0 still applied after three edges.
    * - 12
      - DC error grows at the ends of the input range.
      - minor
@@ -200,8 +205,8 @@ review's. Findings 24 and 25 came out of drawing the core.
    * - 19
      - R_z is a noise source, about 0.9/k of the noise of R at the corner of code k.
      - minor
-     - Carried by the model's noise, which is not built yet.
-     - Pending key ``olpf:spec:model_corner``.
+     - The model carries the noise of R_z in the C_L bank's admittance at VC.
+     - The model bench at tt sets its noise beside .noise of the whole IP (datasheet, Output noise).
    * - 20
      - Supply rejection at 100 kHz misses at cold, low-supply crossings.
      - serious
