@@ -219,4 +219,13 @@ xu2 cn4 tn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2
 xznnc ZN ncas cn5 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps ZN off the copy
 xznn cn5 tn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of xu2
 
+* PBIAS DECAP
+* pbias holds the gates of 58 P units, and its wiring and gate fringe put about 0.13 pF of it on VSS
+* in the drawn core, which moves the P units off VDD at 100 kHz. Four lvt gates to VDD, in moderate
+* inversion at the P unit VSG, keep pbias on the supply.
+xdca VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; decap, source, drain and body on VDD
+xdcb VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; as xdca
+xdcc VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; as xdca
+xdcd VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; as xdca
+
 .ends

@@ -207,6 +207,10 @@ set olpf_devices(olpf_ccii) {
   xfp      nl     2     1  1 1  dp      fgate   foldp   VSS
   xfgsa    p     13    15  1 1  fgate   pbias   fgs_1   VDD
   xfgsb    p     13    15  1 1  fgs_1   pbias   VDD     VDD
+  xdca     pl    13    15  1 1  VDD     pbias   VDD     VDD
+  xdcb     pl    13    15  1 1  VDD     pbias   VDD     VDD
+  xdcc     pl    13    15  1 1  VDD     pbias   VDD     VDD
+  xdcd     pl    13    15  1 1  VDD     pbias   VDD     VDD
   xfg      nl     2     1  1 1  fgate   fgate   pgate   VSS
   xfgka    n      4    20  1 1  pgate   nbias   fgk_1   VSS
   xfgkb    n      4    20  1 1  fgk_1   nbias   fgk_2   VSS
@@ -322,13 +326,13 @@ set olpf_rows(olpf_ccii) {
   {xsn4a xsn4b xsn4c xsn5a xsn5b xsn5c xsn6a xsn6b xsn6c}
   {xsn7a xsn7b xsn7c xsn8a xsn8b xsn8c xsa1a xsa1b xsa1c}
   {xsa2a xsa2b xsa2c xsa3a xsa3b xsa3c xbn1a xbn1b xbn1c}
-  {xbn2a xbn2b xbn2c xfgka xfgkb xfgkc}
+  {xbn2a xbn2b xbn2c xfgka xfgkb xfgkc xdcc xdcd}
   {xpd1a xpd1b xpd2a xpd2b xpd3a xpd3b xpd4a xpd4b xpd5a xpd5b}
   {xpd6a xpd6b xpd7a xpd7b xpd8a xpd8b xpd9a xpd9b xpd10a xpd10b}
   {xpd11a xpd11b xpd12a xpd12b xns1a xns1b xns2a xns2b xcbsa xcbsb}
   {xsb1a xsb1b xsb2a xsb2b xsb3a xsb3b xsb4a xsb4b xfngs1a xfngs1b}
   {xsp1a xsp1b xsp2a xsp2b xsp3a xsp3b xsp4a xsp4b xsp5a xsp5b}
-  {xsp6a xsp6b xbp1a xbp1b xbp2a xbp2b xfgsa xfgsb}
+  {xsp6a xsp6b xbp1a xbp1b xbp2a xbp2b xfgsa xfgsb xdca xdcb}
 }
 
 # BLOCK PORTS
@@ -378,12 +382,20 @@ proc device_cell {type w l nf} {
   load $name -silent
   box values 0 0 0 0
   set generator sky130::sky130_fd_pr__$model($type)
-  ${generator}_draw [dict merge [${generator}_defaults] [list w $w l $l nf $nf]]
+
+  # The wide, long pfets (the P units of the CCII and its decap, all on pbias) have one row of gate contacts, on
+  # top, and their gate via sits on the generator's own bar inside the well. Each bottom row and bar
+  # outside the well gave a gate about 0.8 fF to the substrate, which moves pbias off VDD and costs
+  # supply rejection. Without the bottom row the generator moves the diffusion down by 180 nm.
+  set long_p [expr {$type in {p pl} && $w >= 10 && $l >= 10}]
+  set options [list w $w l $l nf $nf]
+  if {$long_p} {lappend options botc 0}
+  ${generator}_draw [dict merge [${generator}_defaults] $options]
 
   set ring [lmap v [property FIXED_BBOX] {expr {$v * 5}}]
   set width [expr {round($w * 1000)}]
   set pitch [expr {round($l * 1000) + 290}]
-  set top [expr {$width / 2}]
+  set top [expr {$long_p ? $width / 2 - 180 : $width / 2}]
   set straps {}
 
   # source and drain
@@ -396,10 +408,15 @@ proc device_cell {type w l nf} {
 
   # gate bars over the poly contacts
   # The bottom bar only gives the short devices' bottom contacts their minimum metal1 area.
-  set xg [expr {[lindex $ring 2] + 600}]
-  set yg [expr {$top + 275}]
-  rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {$top + 160}] [expr {$xg + 160}] [expr {$top + 390}]
-  rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {-$top - 390}] [expr {$xg + 160}] [expr {-$top - 160}]
+  if {$long_p} {
+    set xg 0
+    set yg [expr {$top + 320}]
+  } else {
+    set xg [expr {[lindex $ring 2] + 600}]
+    set yg [expr {$top + 275}]
+    rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {$top + 160}] [expr {$xg + 160}] [expr {$top + 390}]
+    rect metal1 [expr {-$nf * $pitch / 2 + 145}] [expr {-$top - 390}] [expr {$xg + 160}] [expr {-$top - 160}]
+  }
   square metal1 $xg $yg 160
   square via1 $xg $yg 130
   lappend straps G $xg [expr {$yg - 160}]

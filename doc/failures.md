@@ -216,6 +216,13 @@ whose log grid interpolates.
     (`signoff sim signoff/olpf.toml psr --corner fast`). The generator's ring is 0.35 um shorter
     without the bottom row, which put the top gate bar within 0.14 um of the ring's metal1 (464
     met1.2 errors in Magic). The 0.17 dB did not close the row, so the change was dropped.
+  - Attempt 7 (layout and schematic, kept): the same pfets with their top contact row alone, drawn
+    at the generator's shifted diffusion, and their gate via on the generator's bar inside the well,
+    which is clean in DRC and LVS. pbias read 135 fF to VSS and psr_100k 39.99 dB at fast. The what-if
+    deck then put 1.6 pF from pbias to VDD at +0.07 dB, and a 13/15 um pfet_01v8_lvt with its source,
+    drain and body on VDD (in moderate inversion at the P unit VSG) at about the same. Four such
+    decaps in the CCII, placed in the two shortest CCII rows, read 40.20 dB at fast (two read 40.09)
+    and grow the core from 474,330 to 479,600 um2.
 - **Code 0 under-cancelled at slow after the headroom mend.** The wider n level-shift chain of the
   CCII raised the Z+ delay, and the core two-port read 96.09 deg at slow, code 0 (limit 95), with
   92.78 at tt and 91.89 at fast. The higher codes stayed within 1.9 deg of 90. Fix: the fixed-unit
