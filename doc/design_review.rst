@@ -25,7 +25,8 @@ First review
      - Input DC narrowed to VDD/2 +/- 50 mV. The translinear loop uses nfet_01v8_lvt and pfet_01v8_lvt
        in weak inversion.
      - Row ``ccii_headroom`` (least VDS - 4 UT over Y = VDD/2 +/- 0.1 V, at least 100 mV at the slow
-       corner, 100.7 mV). At ss with low passives it reads 92.9 mV, which stands on the pending list.
+       corner, 118.5 mV). At ss with low passives it read 92.9 mV, and 110.9 mV once the n
+       level-shift chain was widened (crossings note).
        Rows ``peaking`` and ``dc_tracking`` at vin_ofs = +/-50 mV.
    * - 2
      - Regular-Vt bank switches below threshold near mid-rail at slow, so a group takes tens of us
@@ -211,7 +212,7 @@ review's. Findings 24 and 25 came out of drawing the core.
      - Supply rejection at 100 kHz misses at cold, low-supply crossings.
      - serious
      - The weak-inversion OTA load keeps the input cascode out of triode when cold (44.4 and 45.9 dB there on the schematic). On the extracted core, rail shields keep the supply-side tracks off the substrate and off VC (finding 24).
-     - psr at those crossings (crossings note), and row ``psr_100k`` on the extracted core, 39.78 dB at fast, which stands on the pending list.
+     - psr at those crossings (crossings note), and row ``psr_100k`` on the extracted core, 40.20 dB at fast.
    * - 21
      - CI peaked at 17.8 GB of RAM on 8 cores, because each eight-IP AC run held about 2.2 GB.
      - serious
@@ -233,9 +234,11 @@ review's. Findings 24 and 25 came out of drawing the core.
        under the C_L array coupled VDD into VC.
      - serious
      - A VDD shield beyond the last supply-side track and a VSS shield under the first VSS-side track
-       of every channel and column. VDD reaches N1, VC and VOUT through 4.1, 2.5 and 1.7 fF.
-     - Row ``psr_100k`` on the extracted core, 39.78 dB at fast after the CCII headroom mend, on the
-       pending list with its analysis. A trial that moved the VDD tracks next to N1, VC and VOUT moved
+       of every channel and column. VDD reaches N1, VC and VOUT through 4.1, 2.5 and 1.7 fF. The 58
+       P units on pbias are contacted on top only, inside their well, and four lvt gates from pbias
+       to VDD hold it on the supply against the 135 fF that it keeps to VSS.
+     - Row ``psr_100k`` on the extracted core, 40.20 dB at fast (39.78 dB before the pbias decaps,
+       see the design failures note). A trial that moved the VDD tracks next to N1, VC and VOUT moved
        the row, which shows that the whole-IP benches simulate the extraction.
    * - 25
      - Magic extracts metal4 over metal3 under every MIM top plate, about 0.58 pF a unit (4.6%), which
