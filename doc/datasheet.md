@@ -75,7 +75,7 @@ peaking stays under 0.15 dB at every code, corner and input DC level, and the ph
 corner lies between -99.5 and -86.8 deg.
 
 Above the corner the attenuation levels off between about 100 kHz and 1 MHz. At 200 kHz and tt,
-code 0 reads -25.3 dB and code 7 -49.3 dB, where a second-order roll-off from each corner would give
+code 0 reads -25.3 dB and code 7 -49.4 dB, where a second-order roll-off from each corner would give
 about -28 and -64 dB. From 3 MHz up every code stays below -98 dB. These figures are read from the
 tt curves of the run in the table.
 
@@ -107,8 +107,8 @@ current mismatch of the OTA and of the Z- copy through the 447 kOhm input resist
 it is 8 mV sigma. The same 30 seeds read 1.59 and 9.13 mV on the extracted core at commit e1e0d53,
 before four gate capacitors were added to pbias. Those carry no DC current, but they change the
 order of the devices and so the draw. 30 samples leave about 13% of uncertainty on a sigma, and the
-two draws differ by about twice that. The model gives 2.45 and 8.62 mV (`make model_offset`, tt,
-schematic blocks).
+two draws differ by about twice that. The model gives 2.26 and 6.67 mV from 30 mismatch copies of its
+schematic blocks (`make model_offset` at commit cb1cf7c, tt).
 
 ## Supply rejection
 
