@@ -217,7 +217,7 @@ review's. Findings 24 and 25 came out of drawing the core.
      - CI peaked at 17.8 GB of RAM on 8 cores, because each eight-IP AC run held about 2.2 GB.
      - serious
      - The AC benches step one IP through the codes with ``alterparam`` (0.29 GB a run).
-     - CI's measured peak, 3.6 GB in 557 s on 8 cores, in the README.
+     - CI's measured peak, 3.8 GB in 834 s on 8 cores, in the README.
    * - 22
      - VOUT - VIN read 21 mV sigma from the OTA output mirrors.
      - minor

@@ -47,50 +47,50 @@ olpf_ctrl through the stock OpenROAD flow on sky130hd.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff` is a sign-off. The table below is `spec/table.md` of
-`signoff run signoff/olpf.toml` in the CI run on a clean clone of commit e7d32b0, whose last line
-was SIGNOFF OPEN. olpf_core is simulated from its Magic extraction (capacitance only) in every
+`signoff run signoff/olpf.toml` in the CI run on a clean clone of commit d898f45, whose last line
+was SIGNOFF PASS. olpf_core is simulated from its Magic extraction (capacitance only) in every
 whole-IP bench, and the other cells from their schematics. The Status column of signoff reads "on
-the schematic" for every row, also where the core is extracted. The same run gave SIGNOFF PASS for
-`signoff/olpf_core.toml` (DRC, LVS, extraction, the core's own rows and its planted fault). Rows still
-open stand in `signoff/pending` with their reasons: psr_100k misses by 0.2 dB at fast, and the
-Python model, the logic bench and the logic flow are not built. The datasheet (`doc/datasheet.md`)
-has the corner of every code at each corner and the schematic figures beside the extracted ones.
+the schematic" for every analog row, also where the core is extracted. The same run gave SIGNOFF PASS
+for `signoff/olpf_core.toml` (DRC, LVS, extraction, the core's own rows and its planted fault), and
+`signoff/pending` holds no row. The datasheet (`doc/datasheet.md`) has the corner of every code at
+each corner, the model against the transistors, noise, rejection against frequency, the code-change
+step and the logic's figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.7975 |  | fast | 7.7975 | 8.0613 | met on the schematic |
-| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.14555 | dB | slow vin_ofs=0.05 | 0 | 0.14555 | met on the schematic |
-| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 39.775 | dB | fast | 39.775 | 68.817 | missed on the schematic |
-| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 58.491 | dB | fast | 58.491 | 68.041 | met on the schematic |
-| stretch goal for the rejection at 10 MHz | at least 50 | 58.491 | dB | fast | 58.491 | 68.041 | met on the schematic (stretch) |
-| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 1.5913 | mV | tt, sigma of 30 samples | 1.5913 | 1.5913 | met on the schematic |
+| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.7974 |  | fast | 7.7974 | 8.061 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.14595 | dB | slow vin_ofs=0.05 | 0 | 0.14595 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 40.196 | dB | fast | 40.196 | 69.399 | met on the schematic |
+| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 58.493 | dB | fast | 58.493 | 68.043 | met on the schematic |
+| stretch goal for the rejection at 10 MHz | at least 50 | 58.493 | dB | fast | 58.493 | 68.043 | met on the schematic (stretch) |
+| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 2.0918 | mV | tt, sigma of 30 samples | 2.0918 | 2.0918 | met on the schematic |
 | settled supply current of the whole IP, taken from a transient | at most 40 | 8.6551 | uA | tt | 8.6551 | 8.6551 | met on the schematic |
-| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 |  | % |  |  |  | not measured |
-| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 1.4604 | % | tt | 0.04778 | 1.4604 | met on the schematic |
+| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 | 0.2271 | % | fast | 0.1581 | 0.2271 | met on the schematic |
+| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 1.4625 | % | tt | 0.04756 | 1.4625 | met on the schematic |
 | whole IP with its logic from power-up: settled \|VOUT - VIN\| at DC, at both ends of the input DC range | at most 5 | 0.465 | mV | fast vin_ofs=0.05 | 0.0168 | 0.465 | met on the schematic |
-| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -99.507 | deg | slow | -99.507 | -86.847 | met on the schematic |
-| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.282 | deg | slow | 87.282 | 92.85 | met on the schematic |
+| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -99.517 | deg | slow | -99.517 | -86.86 | met on the schematic |
+| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.299 | deg | slow | 87.299 | 92.849 | met on the schematic |
 | bias current within 5% of final after the supply reaches 90%, worst of a 1 us and a 1 ms ramp | at most 100 | 14.113 | us | slow | 5.7652 | 14.113 | met on the schematic |
-| failures of the self-checking bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations left by the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| codes 1 and 2 loaded through olpf_ctrl: step-response 50% times in the ratio of k, 3/2 | at most 15 | 2.6834 | % | slow | 0.20838 | 2.6834 | met on the schematic |
+| failures of the self-checking bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 76.726 | ns | tt | 76.726 | 76.726 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.072 | ns | tt | 0.072 | 0.072 | met |
+| codes 1 and 2 loaded through olpf_ctrl: step-response 50% times in the ratio of k, 3/2 | at most 15 | 8.4382 | % | slow | 0.19524 | 8.4382 | met on the schematic |
 | least \|VDS\| - 4 UT over every non-diode CCII transistor for Y = VDD/2 +/- 0.1 V | at least 100 | 118.55 | mV | slow | 118.55 | 118.55 | met on the schematic |
 | systematic quiescent current of Z+ or Z- with I_X = 0, at the ends of the input DC range | at most 3 | 0.74473 | nA | fast vin_ofs=0.05 | 0.26502 | 0.74473 | met on the schematic |
 | Z- current gain error, \|alpha\|, at 100 Hz | at most 2 | 0.36916 | % | slow | 0.18512 | 0.36916 | met on the schematic |
 | worst switch Ron times group capacitance over TOP from 0.6 to 1.1 V | at most 0.5 | 0.29389 | us | slow | 0.039418 | 0.29389 | met on the schematic |
 | worst off-switch leakage into TOP at code 0 | at most 1 | 0.017752 | nA | fast | 0.0094334 | 0.017752 | met on the schematic |
 | systematic quiescent current of either OTA output, held at the ends of the input DC range | at most 3 | 0.32959 | nA | fast vin_ofs=0.05 | 0.038732 | 0.32959 | met on the schematic |
-| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 35.024 | dB | fast | 35.024 | 51.638 | met on the schematic |
+| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 35.009 | dB | fast | 35.009 | 51.636 | met on the schematic |
 
 ## CI
 
-`.ci/run` took 557 s on 8 cores on a clean clone of commit e7d32b0, and 578 s on one of commit
-8852fb9, whose spec table was the same (set-up, layout, both configurations and the own tests). Its
-memory peaked at 3.6 GB in use on the machine in both runs, sampled every 2 s with `free -m` against
-0.35 GB before the run. Each AC bench steps one IP through the eight codes, so an ngspice run
-holds about 0.3 GB.
+`.ci/run` took 834 s on 8 cores on a clean clone of commit d898f45 (set-up, layout, both
+configurations with their planted faults, and the own tests). Memory in use on the machine peaked at
+3.8 GB, sampled every 2 s with `free -m` against 0.31 GB before the run. Each AC bench steps one IP
+through the eight codes, so an ngspice run holds about 0.3 GB, the model bench about 0.45 GB and the
+OpenROAD flow of olpf_ctrl about 0.6 GB.
 
 ## Use
 

@@ -14,8 +14,7 @@ figures appear here:
   which runs `sweeps/datasheet.toml` (the benches of `signoff/olpf.toml` and two code-change
   benches) outside CI. Each one names its command and commit.
 - The other figures come from `signoff run signoff/olpf.toml` in the CI run on a clean clone of
-  commit e7d32b0, whose verdict was SIGNOFF OPEN (psr_100k at fast and the parts not built yet are
-  open), or from the run named beside them. The rows still open are listed in `signoff/pending`.
+  commit d898f45, whose verdict was SIGNOFF PASS, or from the run named beside them.
 
 ## Pins
 
@@ -72,7 +71,7 @@ From `signoff sim sweeps/datasheet.toml -j 3 model --corner tt,slow,fast` at com
 The corner follows the RC product of the resistors and MIM capacitors, so it is not trimmed across
 process, and the corner row holds at tt only (1.46% worst code in CI). In the CI run the passband
 peaking stays under 0.15 dB at every code, corner and input DC level, and the phase at each code's
-corner lies between -99.5 and -86.8 deg.
+corner lies between -99.5 and -86.9 deg.
 
 Above the corner the attenuation levels off between about 100 kHz and 1 MHz. At 200 kHz and tt,
 code 0 reads -25.3 dB and code 7 -49.4 dB, where a second-order roll-off from each corner would give
@@ -249,7 +248,8 @@ olpf_ctrl goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`, about
 | supply current at a 1 MHz CLK, code static, tt Liberty, 1.8 V | 0.88 uA |
 | self-checking testbench, checks and failures | 19,210 checks, 0 failures |
 
-FLOW_FIGURES_RUN
+The figures come from the logic and flow benches of `signoff run signoff/olpf.toml` in the CI run of
+commit d898f45. The flow alone takes about 80 s on two cores (`signoff sim signoff/olpf.toml flow`).
 
 The supply current is the total power of OpenROAD's report on the routed design with its RC
 extraction, divided by 1.8 V. About two thirds of it is the clock power of the flops and one third

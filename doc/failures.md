@@ -249,4 +249,6 @@ whose log grid interpolates.
   28f9304) found code 7 fully applied after three CLK edges, with READY high. The settle bench had
   passed, since it only needs the code to load. Fix: both thresholds at 0.5 VDD. The same tt run then
   reads READY low, CONN at code 0 and HOLD at code 7, and the settle bench still reads a k ratio error
-  of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`).
+  of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`). With a full CLK period between break
+  and make, the CI run of commit d898f45 reads 8.44% at slow (2.68% before), within the project's
+  15% row, which we have not yet traced.
