@@ -104,7 +104,7 @@ def classify(node, lookup):
     return ("ground",)
 
 
-def place_parasitics(netlist_text, bodies):
+def place_parasitics(bodies):
     """Extracted capacitors of olpf_core, placed on the network or inside the block decks by net name."""
     lookup = {}
     for instance, block in BLOCK_INSTANCES.items():
@@ -121,8 +121,8 @@ def place_parasitics(netlist_text, bodies):
         if words[0].lower().startswith("xz"):
             top = "vc" if words[1].upper() == "TOP" else "xcl_" + words[1].lower()
             schematic_units.setdefault(top, []).append("xcl." + words[2].lower())
-    capacitors = netlists.extracted_capacitors(netlist_text)
-    resistors = netlists.extracted_resistors(netlist_text)
+    capacitors = netlists.extracted_capacitors(bodies)
+    resistors = netlists.extracted_resistors(bodies)
     extracted_names = {node for first, second, _ in capacitors for node in (first, second)}
     extracted_names |= {node for pair in resistors for node in pair}
     for top in schematic_units:
@@ -361,12 +361,12 @@ def model_offset(network, log_text, samples):
     return float(np.std(inductor, ddof=1)), float(np.std(output, ddof=1))
 
 
-def write_curve(path, freqs, columns):
+def write_curve(path, freqs, columns, digits=6):
     names = list(columns)
     with open(path, "w") as handle:
         handle.write(" ".join(["frequency"] + names) + "\n")
         for index, freq in enumerate(freqs):
-            handle.write(" ".join(f"{value:.6e}" for value in [freq] + [columns[name][index] for name in names]))
+            handle.write(" ".join(f"{value:.{digits}e}" for value in [freq] + [columns[name][index] for name in names]))
             handle.write("\n")
 
 
@@ -385,7 +385,7 @@ def main():
     core_text = read(os.path.join(ROOT, "cells", "olpf_core.spice"))
     with open(os.path.join(directory, "bench_parts.spice"), "w") as handle:
         handle.write(bench_parts())
-    network_caps, deck_caps = place_parasitics(netlist_text, bodies)
+    network_caps, deck_caps = place_parasitics(bodies)
     nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "VSS": "0", "VDD": "vdd"}
     nodes.update({f"{kind}{bit}": f"{kind.lower()}{bit}" for kind in ("CONN", "HOLD") for bit in range(3)})
     with open(os.path.join(directory, "block_parts.spice"), "w") as handle:

@@ -62,20 +62,13 @@ def hierarchical_nodes(bodies, subckt, prefix):
     return nodes
 
 
-def extracted_capacitors(text, subckt="olpf_core"):
-    """Capacitors of the extracted subcircuit as (node, node, farad)."""
+def extracted_capacitors(bodies, subckt="olpf_core"):
+    """Capacitors of the extracted subcircuit as (node, node, farad), from subckt_bodies."""
+    _, lines = bodies.get(subckt, ([], []))
     capacitors = []
-    inside = False
-    for line in text.splitlines():
+    for line in lines:
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1].lower() == subckt
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
+        if words and words[0].lower().startswith("c"):
             if len(words) < 4:
                 raise ResultError(f"cannot read the capacitor line '{line}'")
             capacitors.append((words[1].lower(), words[2].lower(), parse_value(words[3])))
@@ -84,19 +77,8 @@ def extracted_capacitors(text, subckt="olpf_core"):
     return capacitors
 
 
-def extracted_resistors(text, subckt="olpf_core"):
-    """res_high_po instances of the extracted subcircuit as (node, node)."""
-    resistors = []
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1].lower() == subckt
-        elif keyword == ".ends":
-            inside = False
-        elif inside and any("res_high_po" in word for word in words):
-            resistors.append((words[1].lower(), words[2].lower()))
-    return resistors
+def extracted_resistors(bodies, subckt="olpf_core"):
+    """res_high_po instances of the extracted subcircuit as (node, node), from subckt_bodies."""
+    _, lines = bodies.get(subckt, ([], []))
+    return [(words[1].lower(), words[2].lower()) for words in map(str.split, lines)
+            if any("res_high_po" in word for word in words)]

@@ -27,12 +27,7 @@ FREQS = np.logspace(0, 8, 401)
 
 
 def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(["frequency"] + names) + "\n")
-        for index, freq in enumerate(FREQS):
-            handle.write(" ".join(f"{value:.10e}" for value in [freq] + [columns[name][index] for name in names]))
-            handle.write("\n")
+    bench.write_curve(path, FREQS, columns, digits=10)
 
 
 def write_ideal_blocks(directory, tau=0.0, alpha_zn=1.0):
@@ -205,7 +200,7 @@ XU1 P1 RET olpf_bank_unit
 
 class Parasitics(unittest.TestCase):
     def test_placement_by_net_name(self):
-        network, deck = bench.place_parasitics(SMALL_NETLIST, netlists.subckt_bodies(SMALL_NETLIST))
+        network, deck = bench.place_parasitics(netlists.subckt_bodies(SMALL_NETLIST))
         self.assertIn(("n1", None, 1e-13), network)
         self.assertIn(("vc", "vout", 2e-16), network)
         lines = set(deck.splitlines())
