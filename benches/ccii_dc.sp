@@ -16,7 +16,8 @@ vr r 0 dc {vdd/2+vin_ofs} ac 1
 * VX senses the current at X itself, so the parasitic of R1 stays out of the copy figures.
 vx x xs dc 0
 xr1 xs r 0 olpf_r1
-vzp zp 0 dc {vdd/2+vin_ofs}
+* ZP drives VC, which the integrator holds at VMID, and ZN drives VOUT, which follows Y.
+vzp zp 0 dc {vdd/2}
 vzn zn 0 dc {vdd/2+vin_ofs}
 xdut y x zp zn vdd 0 nb pb olpf_ccii
 

@@ -14,8 +14,9 @@ xk kelvin 0 olpf_kelvin
 * R1 returns to Y itself, so X sits at the DC of Y over the whole sweep.
 vy y 0 dc {vdd/2+vin_ofs}
 xr1 x y 0 olpf_r1
+* ZP sits at VMID and ZN at VOUT, which follows Y in the filter.
 vzp zp 0 dc {vdd/2}
-vzn zn 0 dc {vdd/2}
+vzn zn y dc 0
 ix 0 x dc 0 ac 1
 xdut y x zp zn vdd 0 nb pb olpf_ccii
 
