@@ -10,8 +10,18 @@ if command -v apt-get >/dev/null; then
 fi
 
 # PYTHON PACKAGES
-# matplotlib draws the datasheet plot, and numpy carries the model and its tests.
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy
+# matplotlib draws the datasheet plots, and numpy carries the model and its tests. A Python that is
+# managed by the distribution refuses pip, so its own packages are taken from apt instead.
+python_packages() { python3 -c "import numpy, matplotlib" 2>/dev/null; }
+if ! python_packages; then
+  python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib numpy \
+    || { command -v apt-get >/dev/null && apt-get install -y -qq python3-numpy python3-matplotlib >/dev/null; } \
+    || true
+fi
+if ! python_packages; then
+  echo "setup: python3 has no numpy or matplotlib, and neither pip nor apt could install them" >&2
+  exit 1
+fi
 
 # TOOLS THAT COME WITH THE MACHINE
 # ngspice with d_cosim, Icarus Verilog with libvvp, Magic, Netgen, KLayout, Yosys, OpenROAD and the
@@ -24,8 +34,10 @@ for tool in ngspice iverilog vvp magic netgen klayout yosys openroad signoff; do
     missing=1
   fi
 done
+# The code models lie beside ngspice's own installation, in lib/ngspice under its prefix.
+code_models=$(dirname "$(command -v ngspice 2>/dev/null || echo .)")/../lib/ngspice
 for library in ivlng.so ivlng.vpi; do
-  if ! ls /usr/local/lib/ngspice/"$library" >/dev/null 2>&1; then
+  if [ ! -f "$code_models/$library" ]; then
     echo "setup: ngspice's $library for d_cosim is not installed" >&2
     missing=1
   fi
