@@ -121,10 +121,12 @@ Second review
      - Tuning ratio and supply rejection bind on the extracted core, but the benches see the schematic
        core, so layout coupling into VC would go unseen.
      - serious
-     - Not built yet. Once the core is drawn, the response and psr benches must simulate the netlist
-       extracted in the same run and fail when it is missing.
-     - Pending key ``drawn_core``. Until then these rows are judged on the schematic core, which
-       carries 20 fF from VDD into N1, VC and VOUT.
+     - The core is drawn in Magic, and every whole-IP bench simulates the capacitance extracted from
+       it in the same run (the layout key of ``olpf_core`` in ``signoff/olpf.toml``). A run fails
+       when the extraction fails.
+     - Rows ``tuning_ratio``, ``psr_100k`` and ``psr_10m`` at every corner on the extracted core, and the
+       core's own configuration (DRC, LVS, extraction, ``inductor_phase``, ``cl_fixed_unit``). signoff's
+       DRC checks no antenna rules.
    * - 2
      - CONN and HOLD reversed between the logic and the banks, so code 1 gives k = 5, and no row joins
        the logic to the corner.
@@ -196,7 +198,8 @@ review's. Findings 24 and 25 came out of drawing the core.
    * - 17
      - The parasitic at VC sits outside every R_z, so code 0 sees a shorter zero.
      - minor
-     - The fixed unit's R_z is 1.14 times the others (58 against 41 um, taken from the extracted core).
+     - The fixed unit's R_z is 58 um long against 41 um for the others (1.41 times, where the plan's
+       estimate was 1.14), taken from the code 0 phase of the extracted core.
      - Response at codes 0 and 7, rows ``corner_accuracy`` and ``tuning_ratio``.
    * - 18
      - An always-on gate on the fixed unit adds Ron Cu to code 0 only.
@@ -227,7 +230,7 @@ review's. Findings 24 and 25 came out of drawing the core.
      - vmid_loop copied the wiring of olpf_analog and drifted (C_S trim 1.5 against 1.1 pF).
      - minor
      - olpf_analog wraps olpf_filter, and vmid_loop instantiates olpf_filter itself.
-     - Row ``vmid_phase_margin``.
+     - Row ``vmid_stability``.
    * - 24
      - The drawn core lost about 10 dB of rejection at 100 kHz against the schematic (37.3 dB at fast),
        spread over many nets. The fringe of supply-side tracks reached the substrate, and the channel
