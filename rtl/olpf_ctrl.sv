@@ -43,6 +43,7 @@ module olpf_ctrl (
   // SEQUENCE
   logic [2:0] applied, target;
   logic       making;
+  logic       ready_step;                // the sequence has applied the synchronized code
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
@@ -51,23 +52,29 @@ module olpf_ctrl (
       making  <= 1'b0;
       CONN    <= 3'b000;
       HOLD    <= 3'b111;
-      READY   <= 1'b0;
+      ready_step <= 1'b0;
     end else if (making) begin
       // Close the groups that turn on, hold the groups that turn off.
       CONN    <= target;
       HOLD    <= ~target;
       applied <= target;
       making  <= 1'b0;
-      READY   <= code_stable && (code_sync == target);
+      ready_step <= code_stable && (code_sync == target);
     end else if (code_stable && code_sync != applied) begin
       // Open CONN of groups that turn off and HOLD of groups that turn on.
       target  <= code_sync;
       CONN    <= applied & code_sync;
       HOLD    <= ~applied & ~code_sync;
       making  <= 1'b1;
-      READY   <= 1'b0;
+      ready_step <= 1'b0;
     end else begin
-      READY   <= code_stable && (code_sync == applied);
+      ready_step <= code_stable && (code_sync == applied);
     end
+
+  // READY
+  // The pins are compared with the applied code without a clock, so READY falls as soon as CODE
+  // moves, even with CLK stopped, and a controller knows to restart it. The comparison is gated by
+  // the registered flag, which is low from the start of a sequence until the make step.
+  assign READY = ready_step && (CODE == applied);
 
 endmodule

@@ -50,7 +50,7 @@ module olpf_ctrl_tb;
   logic [2:0] seen_first, seen_second, seen_before;
   integer     release_edges;             // edges before the sequence leaves reset
   logic [2:0] model_code, model_next;
-  bit         model_busy, model_ready;
+  bit         model_busy, model_done;    // model_done: the sequence has applied the synchronized code
 
   always @(posedge clk or negedge rst_n) begin : model_step
     bit agreed;
@@ -62,7 +62,7 @@ module olpf_ctrl_tb;
       model_code = 3'd0;
       model_next = 3'd0;
       model_busy = 1'b0;
-      model_ready = 1'b0;
+      model_done = 1'b0;
     end else begin
       agreed = (seen_second == seen_before);
       if (release_edges > 0) begin
@@ -70,19 +70,24 @@ module olpf_ctrl_tb;
       end else if (model_busy) begin
         model_code = model_next;
         model_busy = 1'b0;
-        model_ready = agreed && seen_second == model_code;
+        model_done = agreed && seen_second == model_code;
       end else if (agreed && seen_second != model_code) begin
         model_next = seen_second;
         model_busy = 1'b1;
-        model_ready = 1'b0;
+        model_done = 1'b0;
       end else begin
-        model_ready = agreed && seen_second == model_code;
+        model_done = agreed && seen_second == model_code;
       end
       seen_before = seen_second;
       seen_second = seen_first;
       seen_first = code;
     end
   end
+
+  // READY needs no edge to fall, since it also compares the pins with the applied code.
+  function automatic bit model_ready();
+    model_ready = model_done && code == model_code;
+  endfunction
 
   // Between the two steps the groups that change are open on both sides.
   function automatic logic [5:0] model_switches();
@@ -118,6 +123,13 @@ module olpf_ctrl_tb;
     end
   end
 
+  // CHECKS ON EVERY CODE CHANGE
+  always @(code) begin
+    #0.001;
+    if (reset_seen && rst_n === 1'b1)
+      check(ready === model_ready(), $sformatf("ready=%b after CODE moved to %0d, model %b", ready, code, model_ready()));
+  end
+
   // CHECKS AFTER EVERY EDGE
   integer floating_edges [0:2];
   integer group;
@@ -131,7 +143,7 @@ module olpf_ctrl_tb;
     if (reset_seen) begin
       want = model_switches();
       check({conn, hold} === want, $sformatf("conn=%b hold=%b, model conn=%b hold=%b", conn, hold, want[5:3], want[2:0]));
-      check(ready === model_ready, $sformatf("ready=%b, model %b", ready, model_ready));
+      check(ready === model_ready(), $sformatf("ready=%b, model %b", ready, model_ready()));
     end
     for (i = 0; i < 3; i++) begin
       if (rst_n === 1'b1 && conn[i] === 1'b0 && hold[i] === 1'b0) begin
@@ -325,6 +337,41 @@ module olpf_ctrl_tb;
     end
   endtask
 
+  // A controller that changes CODE with CLK stopped, restarts CLK when READY falls and stops it on
+  // the edge that raises READY. The new code must then be applied, and stay so with CLK stopped.
+  task automatic clock_on_demand(input integer count);
+    logic [2:0] old_code, new_code;
+    integer edges;
+    repeat (count) begin
+      wait_edges(6);
+      clock_on = 1'b0;
+      #(3.0 * half_period);
+      expect_settled("before a change with CLK stopped");
+      old_code = code;
+      new_code = old_code ^ (1 + below(7));
+      apply_code(new_code, below(2) ? 0.0 : 1.0 + below(100));
+      #0.01;
+      check(ready === 1'b0, $sformatf("READY high with CLK stopped after %0d to %0d", old_code, new_code));
+      #(1000.0 * (1 + below(20)));
+      check(ready === 1'b0 && conn === old_code, $sformatf("CLK stopped after %0d to %0d: conn=%b ready=%b",
+                                                           old_code, new_code, conn, ready));
+
+      clock_on = 1'b1;
+      edges = 0;
+      while (ready !== 1'b1 && edges < 10) begin
+        @(posedge clk);
+        #0.001;
+        edges = edges + 1;
+      end
+      clock_on = 1'b0;
+      check(edges <= 5, $sformatf("READY after %0d edges for %0d to %0d", edges, old_code, new_code));
+      check(conn === code && hold === ~code, $sformatf("READY high with conn=%b hold=%b for code %0d", conn, hold, code));
+      #(20.0 * half_period);
+      expect_settled("CLK stopped on READY");
+      clock_on = 1'b1;
+    end
+  endtask
+
   // The case of a code bus skewed by one period: 3 to 4 reads 7 or 0 for one sample.
   task automatic review_skew();
     logic [2:0] transient;
@@ -367,6 +414,7 @@ module olpf_ctrl_tb;
     review_skew();
     resets(80);
     clock_stops(10);
+    clock_on_demand(40);
 
     // 0.1 MHZ
     set_period(10000.0);
@@ -375,6 +423,7 @@ module olpf_ctrl_tb;
     review_skew();
     resets(10);
     clock_stops(4);
+    clock_on_demand(10);
 
     // PERIODS BETWEEN
     repeat (10) begin
