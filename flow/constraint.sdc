@@ -16,3 +16,10 @@ set_output_delay -min 0 -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_load 0.05 [all_outputs]
+
+# READY compares the CODE pins with the applied code without a clock, so that it falls while CLK is
+# stopped. That path belongs to no clock and gets a budget of its own, 10 ns, well under the 100 ns
+# of the fastest CLK. OpenSTA still adds the input and output delays above to a max delay, so they
+# are put back on top of the budget.
+set code_to_ready 10.0
+set_max_delay [expr {$code_to_ready + 0.4 * $clock_period}] -from [get_ports CODE*] -to [get_ports READY]
