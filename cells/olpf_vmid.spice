@@ -55,6 +55,29 @@ XCF14 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 XCF15 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 XCF16 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 
+* FAST CHARGE
+* The supply filter needs about 7 time constants, some 400 us, to come within 1 mV of mid-rail, and
+* the buffer, the C_L return and with them VOUT wait for it. At power-up both strings are bypassed
+* down to the segment next to the tap, which leaves 112 kOhm on 28.8 pF. ARMED starts at VDD through
+* its capacitor, and once the bias runs an NB stack pulls it down and ends the fast charge, so the
+* filter keeps its full rejection in operation and draws nothing more. Both bypasses must open on
+* one sharp edge, since one that opens late pulls the tap off mid-rail, so three inverters square
+* the slow ramp of ARMED.
+XCA armed VDD sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 ; timer, 1.8 pF per MIM
+XCB armed VDD sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+XNA armed NB stack1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four NB units in series sink about Ib/4
+XNB stack1 NB stack2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC stack2 NB stack3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND stack3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP settle armed VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, ARMED crosses slowly
+XIN settle armed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJP charge settle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XJN charge settle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP charge_n charge VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN charge_n charge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBU upper15 charge_n VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; bypasses XRU1 to XRU15, Ron near that of XBL keeps the tap within 1 mV
+XBL lower1 charge VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; bypasses XRL2 to XRL16
+
 * INPUT PAIR
 XMA mirror tap tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; bias core unit, weak inversion leaves the tail 0.2 V at slow
 XMB VMID VFB tail VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

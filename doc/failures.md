@@ -252,3 +252,40 @@ whose log grid interpolates.
   of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`). With a full CLK period between break
   and make, the CI run of commit d898f45 reads 8.44% at slow (2.68% before), within the project's
   15% row, which we have not yet traced.
+
+## Start-up, READY and the whole-IP transient
+
+- **READY stayed high after a CODE change with CLK stopped.** READY was registered, so with code 0
+  applied and CLK stopped, a change of CODE to 7 left READY high and k at 1, and a controller that
+  clocks until READY is high stopped after one edge. Fix: READY is the registered flag of the sequence
+  ANDed with a comparison of the CODE pins with the applied code. It falls with no clock edge and rises
+  only on the edge that applies the code. The self-checking testbench now changes CODE with CLK stopped
+  and runs a controller that clocks only until READY is high. The RTL before the fix fails it (2121
+  failures), and this branch passes it (`bash benches/logic.sh build/runs/logic`, 22270 checks, 0
+  failures).
+- **The CODE to READY path has no clock.** OpenSTA added the 20 ns input and output delays of the
+  ports to the path, and a bare 10 ns max delay read -32 ns of slack. Fix: the path gets a budget of
+  10 ns of its own, with the port delays put back on top in flow/constraint.sdc. The path reads
+  3.7 ns at ss, -40 C, 1.60 V, and the worst setup slack of the block is now this path's 6.04 ns
+  (`bash flow/run.sh build/runs/flow`, this branch).
+- **The planted fault reversed_code_bus.patch no longer applied with `git apply`.** Its context still
+  held the two bridge thresholds of 0.3 and 0.7 VDD. Fix: the patch was made again against the
+  present olpf.spice, and the patch of the logic fault against the new RTL.
+- **code_through_logic read 16.74% at slow and +50 mV.** Two things overlapped. The change from code 1
+  to 2 kicks VOUT by (VOUT - VMID) dC / C, about 10 mV at the ends of the input range, and code 2's
+  step came 140 us later while VOUT was still recovering. The first step also came at 400 us, on the
+  tail of the start-up. Fix: the settle bench applies its steps only after start-up, and gives code 2
+  200 us before its step. The row reads 0.26% at slow and +50 mV and 0.18% at slow and 0 mV
+  (`signoff sim signoff/olpf.toml settle --corner slow --at vin_ofs=0.05`, this branch).
+- **The whole IP took about 390 us to start at slow.** Two slow parts were found. The VMID supply
+  filter (1.8 MOhm on 28.8 pF) brought its tap within 1 mV only at 425 us, and the buffer then slews
+  VMID at 4 Ib into about 100 pF of C_L return. Inside the CCII, pbias and then nbias are charged by
+  Ib/6 units, and they are up only at about 100 us and 190 us at slow. VOUT sits near 0.1 V until the
+  CCII is biased, then rings at the code 1 corner and is within 1 mV at 390 us. Fix of the first part:
+  a fast charge in olpf_vmid bypasses 15 of the 16 segments of each divider string at power-up, which
+  leaves 112 kOhm on the filter, and an NB stack ends it by discharging a timer capacitor once the bias
+  runs. The bypasses open together on one sharp edge, because a first cut that drove them from one
+  slow inverter pulled the tap 16 mV low as it opened. The tap is now within 1 mV at 79 us and VMID at
+  340 us (slow, +50 mV, scratch deck from the settle run with code 1 held). The second part lies in the
+  CCII and is still open, so the whole-IP start-up at slow is unchanged by the fast charge (382 us
+  without it, 389 us with it, from the settle bench at slow and +50 mV).
