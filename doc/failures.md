@@ -286,6 +286,14 @@ whose log grid interpolates.
   leaves 112 kOhm on the filter, and an NB stack ends it by discharging a timer capacitor once the bias
   runs. The bypasses open together on one sharp edge, because a first cut that drove them from one
   slow inverter pulled the tap 16 mV low as it opened. The tap is now within 1 mV at 79 us and VMID at
-  340 us (slow, +50 mV, scratch deck from the settle run with code 1 held). The second part lies in the
+  340 us (slow, +50 mV, scratch deck from the settle run with code 1 held). The timer node first rested
+  on the NB stack alone, followed VDD through its capacitor and coupled into NB through the stack's
+  gates, and psr_100k fell from 40.20 to 39.68 dB at fast. ARMED is now latched low by the inverter
+  chain once the fast charge ends, and psr_100k reads 40.20 dB and vmid_rejection 34.98 dB at fast
+  (`signoff sim signoff/olpf.toml psr --corner fast`, this branch). The second part lies in the
   CCII and is still open, so the whole-IP start-up at slow is unchanged by the fast charge (382 us
   without it, 389 us with it, from the settle bench at slow and +50 mV).
+- **The bias start-up bench loaded NB and PB with one probe device.** In the IP every gate of the
+  CCII, the OTA and the mid-rail buffer hangs on them, so the bench read the start-up of a lighter bias
+  than the one built. Fix: each ramp starts a whole olpf_analog at code 0. settle_us at slow went from
+  14.1 to 16.6 us (`signoff sim signoff/olpf.toml startup --corner slow`, this branch and its parent).
