@@ -60,16 +60,18 @@ XCF16 tap VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 * bypassed down to the segment next to the tap, which leaves 112 kOhm on 28.8 pF. ARMED starts at VDD
 * through its capacitor, and once the bias runs an NB stack pulls it down and ends the fast charge, so
 * the filter keeps its full rejection in operation and draws nothing more. Three inverters square the
-* slow fall of ARMED, because a bypass that opens late pulls the tap off mid-rail. ARMED is then
-* latched low, since on the NB stack alone it followed VDD and coupled into NB through the stack's
-* gates, which cost 0.5 dB of psr_100k at fast.
+* slow fall of ARMED, because a bypass that opens late pulls the tap off mid-rail. Once the fast
+* charge ends, XNS parts the NB stack from ARMED and XHL then latches ARMED low. On the stack alone
+* ARMED followed VDD through its capacitor and coupled into NB through the stack's gates, which cost
+* 0.5 dB of psr_100k at fast, and a latch that pulled ARMED down through the stack kicked NB.
 XCA armed VDD sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 ; timer, 1.8 pF per MIM
 XCB armed VDD sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-XNA armed NB stack1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four NB units in series sink about Ib/4
+XNS armed charge stack0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parts the stack from ARMED once the fast charge ends
+XNA stack0 NB stack1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four NB units in series sink about Ib/4
 XNB stack1 NB stack2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNC stack2 NB stack3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND stack3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHL armed settle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; latches ARMED low, against VDD through XCA and XCB
+XHL armed charge_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; latches ARMED low after XNS has opened, so the stack and NB see no step
 XIP settle armed VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, ARMED crosses slowly
 XIN settle armed VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XJP charge settle VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

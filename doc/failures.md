@@ -288,9 +288,13 @@ whose log grid interpolates.
   slow inverter pulled the tap 16 mV low as it opened. The tap is now within 1 mV at 79 us and VMID at
   340 us (slow, +50 mV, scratch deck from the settle run with code 1 held). The timer node first rested
   on the NB stack alone, followed VDD through its capacitor and coupled into NB through the stack's
-  gates, and psr_100k fell from 40.20 to 39.68 dB at fast. ARMED is now latched low by the inverter
-  chain once the fast charge ends, and psr_100k reads 40.20 dB and vmid_rejection 34.98 dB at fast
-  (`signoff sim signoff/olpf.toml psr --corner fast`, this branch). The second part lies in the
+  gates, and psr_100k fell from 40.20 to 39.68 dB at fast. A latch on ARMED alone then pulled the
+  stack down in a few ns, kicked NB, and bias_startup read 78 us at slow. Fix: once the fast charge
+  ends a switch parts the stack from ARMED, and only then does the last inverter latch ARMED low.
+  psr_100k reads 40.20 dB and vmid_rejection 34.98 dB at fast, and bias_startup 16.7 us at slow
+  (`signoff sim signoff/olpf.toml psr --corner fast` and `startup --corner slow`, this branch). At tt
+  bias_startup still reads 48.5 us against 8.9 us before the latch, so the end of the fast charge
+  still disturbs the Ib copy there, and this is not yet traced. The second part lies in the
   CCII and is still open, so the whole-IP start-up at slow is unchanged by the fast charge (382 us
   without it, 389 us with it, from the settle bench at slow and +50 mV).
 - **The bias start-up bench loaded NB and PB with one probe device.** In the IP every gate of the
