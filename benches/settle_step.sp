@@ -10,20 +10,22 @@
 * The run starts from the operating point at full supply, so that the VMID divider filter (52 us)
 * needs no settling time. Reset is low from time zero and the first burst runs across its release,
 * because the RTL flops in d_cosim take the reset only at a clock edge. Each later burst gives ten
-* edges after a code change and stops.
+* edges after a code change and stops. The first change waits until 300 us, because both switches
+* of every C_S group are open at the operating point, and the follower then slews the 88 pF of the
+* held groups to VOUT on its tail current, which takes about 200 us at slow.
 vdd vdd 0 {vdd}
 vrst rst_src 0 pwl(0 0 3u 0 3.01u {vdd})
 rrst rst_src rst_n 1k
 vclk1 clk_src clk_mid1 pulse(0 {vdd} 0.5u 10n 10n 490n 1u 12)
-vclk2 clk_mid1 clk_mid2 pulse(0 {vdd} 100.5u 10n 10n 490n 1u 10)
+vclk2 clk_mid1 clk_mid2 pulse(0 {vdd} 300.5u 10n 10n 490n 1u 10)
 vclk3 clk_mid2 0 pulse(0 {vdd} 500.5u 10n 10n 490n 1u 10)
 rclk clk_src clk 1k
 
 * CODE
-* Code 0 from reset, code 7 from 100 us, code 0 again from 500 us.
-vcode0 code0_src 0 pwl(0 0 100u 0 100.01u {vdd} 500u {vdd} 500.01u 0)
-vcode1 code1_src 0 pwl(0 0 100u 0 100.01u {vdd} 500u {vdd} 500.01u 0)
-vcode2 code2_src 0 pwl(0 0 100u 0 100.01u {vdd} 500u {vdd} 500.01u 0)
+* Code 0 from reset, code 7 from 300 us, code 0 again from 500 us.
+vcode0 code0_src 0 pwl(0 0 300u 0 300.01u {vdd} 500u {vdd} 500.01u 0)
+vcode1 code1_src 0 pwl(0 0 300u 0 300.01u {vdd} 500u {vdd} 500.01u 0)
+vcode2 code2_src 0 pwl(0 0 300u 0 300.01u {vdd} 500u {vdd} 500.01u 0)
 rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
@@ -40,7 +42,7 @@ vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin
 
 .control
-save v(vdd) v(vout) v(xdut.xanalog.vmid) v(ready) i(vib) v(kelvin)
+save v(vdd) v(vout) v(xdut.xanalog.vmid) v(xdut.xanalog.follow) v(ready) i(vib) v(kelvin)
 tran 0.2u 650u
 
 * BIAS GUARD AND READY
@@ -60,10 +62,16 @@ if ready_code0 < 0.9 * vdd_end
   echo "ERROR: READY is low after code 0 was loaded"
 end
 
+* HELD LEVEL BEFORE THE CHANGE
+let lag = v(xdut.xanalog.follow) - v(vout)
+meas tran follow_lag avg lag from=280u to=300u
+let follow_lag_mv = follow_lag * 1e3
+print follow_lag_mv
+
 * WAVEFORMS
 * The step and recovery figures are read from this file by the bench's post script.
 set wr_singlescale
 set wr_vecnames
-wrdata settle_step.dat v(vout) v(xdut.xanalog.vmid) v(ready)
+wrdata settle_step.dat v(vout) v(xdut.xanalog.vmid) v(xdut.xanalog.follow) v(ready)
 .endc
 .end

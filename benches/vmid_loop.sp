@@ -5,12 +5,13 @@
 .include ../cells/olpf_core.spice
 
 * FILTER WITH THE BUFFER LOOP OPEN AT VFB
-* olpf_filter is the whole analog IP less the tie of VFB to VMID. A bench L closes the loop at DC
+* olpf_filter is the whole analog IP less the ties of VFB to VMID and of FOLLOW_FB to FOLLOW, which
+* the deck ties as olpf_analog does. A bench L closes the buffer loop at DC
 * and a bench C injects the test signal. VFB is a gate, so the break loads nothing.
 vdd vdd 0 {vdd}
 vin src 0 dc {vdd/2+vin_ofs}
 rsrc src vin 1k
-xdut vin vout vmid vfb conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_filter
+xdut vin vout vmid vfb follow follow conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_filter
 cload vout 0 1p
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code={code}
 xib xdut.nb isense 0 olpf_ib_probe

@@ -1,10 +1,10 @@
 .subckt olpf_analog VIN VOUT CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
-xfilter VIN VOUT VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_filter
+xfilter VIN VOUT VMID VMID FOLLOW FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_filter
 .ends
 
-* The mid-rail buffer closes its loop one level up, so the loop-gain bench can open it at VFB
-* and keep every other connection.
-.subckt olpf_filter VIN VOUT VMID VFB CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
+* The mid-rail buffer and the follower close their loops one level up, so the loop-gain benches
+* can open them at VFB and FOLLOW_FB and keep every other connection.
+.subckt olpf_filter VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
 
 * INPUT RESISTOR
 * R = 447 kOhm in four res_high_po segments of 0.35 um width.
@@ -17,9 +17,11 @@ xrd r_3 N1 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
 xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core
 
 * SHUNT CAPACITOR BANK
-* The trim takes out the parasitic at VOUT, the 1 pF load included, and about 0.5 pF more for the
-* Z- delay, whose current at VOUT acts as tau/R1eff of extra capacitance there.
-xcs VOUT VSS VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.77
+* The trim takes out the parasitic at VOUT, the 1 pF load and the follower's input included, and
+* about 0.5 pF more for the Z- delay, whose current at VOUT acts as tau/R1eff of extra capacitance
+* there. The off groups wait at FOLLOW, a copy of VOUT, so that a code change moves no charge.
+xcs VOUT VSS FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.81
+xfollow VOUT FOLLOW FOLLOW_FB VDD VSS NB olpf_follow
 
 * BIAS AND MID-RAIL
 xbias VDD VSS NB PB olpf_bias
@@ -28,5 +30,6 @@ xvmid VMID VFB VDD VSS NB olpf_vmid
 * WIRE LOAD ESTIMATES
 xwvin VIN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xwvmid VMID VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xwfollow FOLLOW VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends

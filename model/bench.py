@@ -386,7 +386,7 @@ def main():
     with open(os.path.join(directory, "bench_parts.spice"), "w") as handle:
         handle.write(bench_parts())
     network_caps, deck_caps = place_parasitics(bodies)
-    nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "VSS": "0", "VDD": "vdd"}
+    nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "FOLLOW": "follow", "VSS": "0", "VDD": "vdd"}
     nodes.update({f"{kind}{bit}": f"{kind.lower()}{bit}" for kind in ("CONN", "HOLD") for bit in range(3)})
     with open(os.path.join(directory, "block_parts.spice"), "w") as handle:
         handle.write(input_resistor(analog_text))

@@ -405,12 +405,12 @@ class Datasheet:
                 columns = read_columns(folder / "settle_step.dat")
                 time = [moment * 1e6 for moment in columns["time"]]
                 final = columns["v(vout)"][-1]
-                for axes, start, stop in ((left, 95, 400), (right, 495, 650)):
+                for axes, start, stop in ((left, 295, 500), (right, 495, 650)):
                     shown = [index for index, moment in enumerate(time) if start <= moment <= stop]
                     axes.plot([time[index] for index in shown],
                               [(columns["v(vout)"][index] - final) * 1e3 for index in shown],
                               label=f"VIN = VDD/2 {float(offset) * 1e3:+.0f} mV")
-        left.set_title("code 0 to 7 at 100 us", fontsize=7)
+        left.set_title("code 0 to 7 at 300 us", fontsize=7)
         right.set_title("code 7 to 0 at 500 us", fontsize=7)
         left.set_ylabel("VOUT - final VOUT (mV)")
         for axes in (left, right):

@@ -50,6 +50,9 @@ cr1check r1_b 0 1p
 vcl cl_top 0 dc {vdd/2} ac 0
 vcs cs_top 0 dc {vdd/2+vin_ofs} ac 0
 vmid vmid 0 dc {vdd/2}
+
+* The off C_S groups wait at the follower's output, which sits at the DC level of VOUT.
+vfollow follow 0 dc {vdd/2+vin_ofs} ac 0
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code={code}
 
 vdd vdd 0 {vdd}

@@ -252,3 +252,33 @@ whose log grid interpolates.
   of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`). With a full CLK period between break
   and make, the CI run of commit d898f45 reads 8.44% at slow (2.68% before), within the project's
   15% row, which we have not yet traced.
+
+## Follower of the C_S hold level
+
+- **Plain five-transistor follower off by up to 8 mV.** The first cut (nfet_01v8_lvt pair 4/4,
+  pfet_01v8 mirror 2/8, no cascodes) read -1.9 to -2.9 mV at tt and -3.6 to -8.0 mV at slow between
+  VOUT and its copy, against 1 mV. The mirror node sat 0.4 to 0.5 V below VOUT and the stage had only
+  42 to 43 dB of gain, so the unequal drain voltages showed up at the input. The same mirror node
+  follows VDD and feeds the input device's gate-drain capacitance into VOUT. Fix: both pair drains
+  cascoded, with the cascode gate riding the tail, and the mirror cascoded with equal drains on both
+  sides. The systematic error is now 0.05 to 0.12 mV over the input DC range at the three corners
+  (follower block deck, schematic).
+- **Regular-Vt mirror in deep strong inversion at slow.** A pfet_01v8 mirror needed 1.1 to 1.27 V of
+  VSG at ss, 1.62 V, -40 C, which put the mirror node at 0.35 to 0.52 V and the input cascode at 0.06 V
+  of VDS. Fix: a pfet_01v8_lvt mirror (6/6, for matching), which leaves the mirror node at 0.88 V there.
+- **lvt mirror cascodes in triode.** With lvt cascodes on the mirror, the diode-side cascode sat at
+  10 mV of VSD at tt and the systematic error read 0.6 mV at fast. Fix: regular-Vt cascodes under
+  the same long-diode gate, which put the mirror drains 0.17 to 0.35 V below VDD on both sides.
+- **Phase margin of 46 to 52 deg with no held unit.** At code 7 the follower drives only the switch
+  wells, and its unity-gain frequency (4.4 to 5.7 MHz) reached the mirror pole. Fix: 1 pF of MIM at the
+  output, which puts the unity-gain frequency at 0.83 to 1.55 MHz and the margin at 69.9 deg or more
+  in the whole IP (`signoff sim signoff/olpf.toml follow_loop --corner tt,slow,fast`).
+- **A 32 um NB device is outside the model's bins.** ngspice found no model for nfet_01v8 with
+  l = 32. Fix: two l = 16 devices in series.
+- **Held groups still slewing at the first code change.** The settle_step bench starts from the
+  operating point, where both switches of every C_S group are open and the groups float near 0.44 V.
+  After reset the follower slews 88 pF on 2 Ib, so at slow FOLLOW was still 35 mV under VOUT at
+  100 us, and the 0 to 7 change there read -16 and -30 mV at vin_ofs = -50 and +50 mV. Fix: the first
+  change moves to 300 us, and the bench prints FOLLOW - VOUT before it (within 0.12 mV at every
+  corner). At power-up the follower needs about 200 us at slow to bring the held groups to VOUT, which
+  sits inside the VMID filter's own settling time.
