@@ -17,10 +17,12 @@ XCA mirror vcas da VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 XCB OUT vcas db VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N CASCODE GATE
-* A quarter copy of the mirror runs through an NB-unit diode into the tail, so VCAS rides the tail
-* and holds the pair near 0.13 V of VDS over the whole input range.
-XPC vcas mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; quarter of XPA
-XDC vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NB unit as diode
+* A copy of the VCP branch runs through a diode into the tail, so VCAS rides the tail and holds the
+* pair near 0.13 V of VDS over the whole input range. Its current must not come from the mirror:
+* with VCAS taken from the mirror current, a power-up left the stage at zero current.
+XPC1 vcas vcp pc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copies the VCP branch, about Ib/8
+XPC2 pc vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; stacked as XBP2
+XDC vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the NB unit's W/L at Ib/8
 
 * LOAD MIRROR
 * Regular-Vt P devices need 1.1 V of VSG at slow, which leaves the input cascode in triode, so the

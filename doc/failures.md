@@ -282,3 +282,11 @@ whose log grid interpolates.
   change moves to 300 us, and the bench prints FOLLOW - VOUT before it (within 0.12 mV at every
   corner). At power-up the follower needs about 200 us at slow to bring the held groups to VOUT, which
   sits inside the VMID filter's own settling time.
+- **Follower stuck at zero current after power-up.** The first cascoded follower took its cascode
+  gate from a copy of its own mirror current. The operating point found the working state, but the
+  settle bench at slow powers up from a 1 us ramp, and there FOLLOW stayed near 0 V while VOUT rose.
+  At the code 1 to 2 change at 560 us the joining group pulled VOUT from 0.87 V to 0.39 V, and the
+  step-response measure of the bench found nothing. Fix: the cascode gate current copies the VCP
+  branch, which depends on NB alone. FOLLOW then reaches VOUT about 170 us after VOUT has come up,
+  and the same bench reads a k ratio error of 12.7% and a DC error of 0.14 mV at slow, +50 mV
+  (a copy of the settle bench with FOLLOW saved, `--corner slow --at vin_ofs=0.05`).
