@@ -17,7 +17,8 @@ in both the inductor's capacitor bank and the shunt bank, so the -3 dB corner st
                                  C_L bank, k x 12.6 pF    C_S bank, k x 12.6 pF
                                  from VC to VMID          to VSS
 
- olpf_bias (NB, PB) and olpf_vmid (VMID) feed the core and the banks.
+ olpf_bias (NB, PB) and olpf_vmid (VMID) feed the core and the banks. olpf_follow copies VOUT
+ for the off groups of the C_S bank, so a code change moves no charge onto VOUT.
  CODE[2:0], CLK, RST_N --> olpf_ctrl --> CONN[2:0], HOLD[2:0] of both banks, READY
 ```
 
@@ -33,10 +34,11 @@ in both the inductor's capacitor bank and the shunt bank, so the -3 dB corner st
 | olpf_bank_unit | `cells/olpf_bank_unit.spice` | TOP BOT | one 12.6 pF unit of parallel MIM capacitors, with its trim |
 | olpf_bank_switches | `cells/olpf_bank_switches.spice` | TOP HOLDV CONN0-2 HOLD0-2 G0-2 VDD VSS | lvt top-plate transmission gates and their drivers |
 | olpf_r1 | `cells/olpf_r1.spice` | A B VSS | R1, four res_high_po segments side by side |
-| olpf_vmid | `cells/olpf_vmid.spice` | VMID VFB VDD VSS NB | filtered divider and five-transistor buffer; the level above ties VFB to VMID |
+| olpf_vmid | `cells/olpf_vmid.spice` | VMID VFB VDD VSS NB | filtered divider and five-transistor buffer, with a fast charge of the filter that the bias ends after power-up; the level above ties VFB to VMID |
 | olpf_core | `cells/olpf_core.spice` | N1 VOUT VMID CONN0-2 HOLD0-2 VDD VSS NB PB | the active inductor: CCII, OTA, R1 and the C_L bank |
-| olpf_filter | `cells/olpf_analog.spice` | VIN VOUT VMID VFB CONN0-2 HOLD0-2 VDD VSS | core, R, C_S bank, bias and mid-rail buffer, with the buffer's feedback brought out |
-| olpf_analog | `cells/olpf_analog.spice` | VIN VOUT CONN0-2 HOLD0-2 VDD VSS | olpf_filter with VFB tied to VMID |
+| olpf_follow | `cells/olpf_follow.spice` | IN OUT FB VDD VSS NB | cascoded five-transistor follower of VOUT that holds the off groups of the C_S bank at VOUT's DC level |
+| olpf_filter | `cells/olpf_analog.spice` | VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0-2 HOLD0-2 VDD VSS | core, R, C_S bank, bias, mid-rail buffer and follower, with both feedback inputs brought out |
+| olpf_analog | `cells/olpf_analog.spice` | VIN VOUT CONN0-2 HOLD0-2 VDD VSS | olpf_filter with VFB tied to VMID and FOLLOW_FB to FOLLOW |
 | olpf | `cells/olpf.spice` | VIN VOUT CODE2-0 CLK RST_N READY VDD VSS | the top, with olpf_ctrl through d_cosim and kit buffers on CONN and HOLD |
 | olpf_ctrl | `rtl/olpf_ctrl.sv` | CLK RST_N CODE[2:0] CONN[2:0] HOLD[2:0] READY | code sequencer, break before make over two clocks |
 
@@ -101,6 +103,12 @@ Two commands do all set-up on a fresh machine of this kind:
 | `make setup response` | installs what the project uses, builds the RTL, draws the core, and runs the filter response at the typical corner on its extraction |
 | `make setup test` | installs, builds, and runs the project's own tests |
 
+A controller sets CODE and clocks CLK (0.1 to 10 MHz) until READY is high, and may then stop it.
+READY falls without a clock edge as soon as CODE differs from the applied code, and rises once the
+two-step sequence has applied it, so CLK is restarted whenever READY falls. After power-up or a
+reset, CLK must run until READY is high. The whole IP settles within 1 mV within 400 us of power-up
+at every corner of the specification.
+
 Other targets:
 
 | target | what it does |
@@ -128,9 +136,13 @@ The project needs these tools on the machine, and `make setup` stops if one is m
 - Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`, else `python3`), for the layout,
   its checks and its plot.
 - Yosys (with its built-in slang frontend), OpenROAD and the OpenROAD flow scripts under
-  `$FLOW_HOME`, for olpf_ctrl's flow.
-- Python 3 with numpy and matplotlib, which `make setup` installs with pip, for the model and the
-  datasheet.
+  `$FLOW_HOME`, for olpf_ctrl's flow. The kit's sky130_fd_sc_hd Liberty stops at 1.95 V, so its ff
+  views at 1.95 V (-40 C and 100 C) stand in for the 1.98 V top of the supply range. At ff, -40 C
+  the hold slack reads 0.184 ns at 1.65 V, 0.139 ns at 1.76 V and 0.086 ns at 1.95 V, flattening as
+  the supply rises, so the last 30 mV should cost about 0.01 ns. This is an extrapolation, not a
+  timing run at 1.98 V.
+- Python 3 with numpy and matplotlib, which `make setup` installs with pip, or from apt where the
+  system Python refuses pip, for the model and the datasheet.
 
 ## Layout of the repository
 
