@@ -29,7 +29,7 @@ CORE_GDS := build/layout/olpf_core.gds
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): $(wildcard layout/*.tcl)
+$(CORE_GDS): $(wildcard layout/*.tcl) cells/olpf_core.spice
 	mkdir -p $(dir $@)
 	rm -f $@
 	$(MAGIC) layout/olpf_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -n 20 build/layout.log; exit 1; }

@@ -48,6 +48,24 @@ foreach k 0 1 2 3 4 5 6 7
   let psr_10m_db = -gain_10m$k
   let vmid_psr_100k_db = -vmid_100k$k
   print psr_100k_db psr_10m_db vmid_psr_100k_db
+
+  * SUPPLY PATHS AT 100 KHZ
+  * Each node's own rejection of VDD, to tell the paths apart. NB is taken against VSS and PB
+  * against VDD, as their devices see them. xy is X less Y of the conveyor, whose ripple acts as a
+  * source in series with the inductor and reaches VOUT through the filter's own response.
+  let pb_db = db(v(vdd) - v(xdut.xfilter.pb))
+  let xy_db = db(v(xdut.xfilter.xcore.x) - v(xdut.xfilter.n1))
+  meas ac vc_100k$k find vdb(xdut.xfilter.xcore.vc) at=100k
+  meas ac n1_100k$k find vdb(xdut.xfilter.n1) at=100k
+  meas ac nb_100k$k find vdb(xdut.xfilter.nb) at=100k
+  meas ac pb_100k$k find pb_db at=100k
+  meas ac xy_100k$k find xy_db at=100k
+  let vc_psr_100k_db = -vc_100k$k
+  let n1_psr_100k_db = -n1_100k$k
+  let nb_psr_100k_db = -nb_100k$k
+  let pb_psr_100k_db = -pb_100k$k
+  let xy_psr_100k_db = -xy_100k$k
+  print vc_psr_100k_db n1_psr_100k_db nb_psr_100k_db pb_psr_100k_db xy_psr_100k_db
 end
 .endc
 .end

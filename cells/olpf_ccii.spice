@@ -72,7 +72,9 @@ xcbkf cbk_5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xcbp pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long lvt diode, VSG about 0.3 V over the cascodes
 
 * N SIDE LEVEL SHIFT
-* xnk holds the follower drain at X, as xd2 sees, to cancel DIBL between them.
+* xnk holds the follower drain near X, as xd2 sees, to cancel DIBL between them. Its drain is
+* on VDD, so its gate-drain overlap couples the supply into ngate. It is drawn at a quarter of the width
+* that would put nyd exactly at X, which quarters that coupling.
 * Four chain units cut the ngate impedance, since the Cgs of xmn couples X onto ngate.
 xsb1a ngate pbias sb1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; four P units, 4 Ib/6 into the chain
 xsb1b sb1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -94,7 +96,7 @@ xnya nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xnyb nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnyc nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnyd nyd Y nlow VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnk VDD ngate nyd VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; same density as xmn, puts nyd at X
+xnk VDD ngate nyd VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; a quarter of the density of xmn, nyd about 30 mV under X
 xsn1a nlow nbias sn1_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight N units, follower plus chain
 xsn1b sn1_1 nbias sn1_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn1c sn1_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -165,15 +167,16 @@ xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=12
 * foldp tracks pgate so that xmp and xe2 see the same VSD. In weak inversion at the fast
 * corner VSG is under 4 UT and any VSD difference shows up as V_XY.
 * foldn tracks ngate through xfng in the same way. Held from pcas it followed VDD, and the
-* DIBL of xmn and the foldn capacitance then put the supply on X and Z+.
+* DIBL of xmn and the foldn capacitance then put the supply on X and Z+. The wells of xfn and
+* xfng sit on their sources, since on VDD their body effect and junctions moved ngate with the supply.
 xbp1a foldn pbias bp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units, Iq plus the fold current
 xbp1b bp1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xbp2a foldn pbias bp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xbp2b bp2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xfn dn fngate foldn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, low impedance at foldn
+xfn dn fngate foldn foldn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, low impedance at foldn, well on its source
 xfngs1a ngate pbias fngs1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into ngate for the xfng diode
 xfngs1b fngs1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xfng fngate fngate ngate VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as xfn, so foldn sits at ngate
+xfng fngate fngate ngate ngate sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density and body tie as xfn, so foldn sits at ngate
 xfngka fngate nbias fngk_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N unit, returns the xfng current
 xfngkb fngk_1 nbias fngk_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfngkc fngk_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

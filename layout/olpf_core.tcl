@@ -127,7 +127,7 @@ set olpf_devices(olpf_ccii) {
   xnyb     nl    20     1  1 2  nyd     Y       nlow    VSS
   xnyc     nl    20     1  1 2  nyd     Y       nlow    VSS
   xnyd     nl    20     1  1 2  nyd     Y       nlow    VSS
-  xnk      nl   160     1  1 16  VDD     ngate   nyd     VSS
+  xnk      nl    40     1  1 4   VDD     ngate   nyd     VSS
   xsn1a    n      4    20  1 1  nlow    nbias   sn1_1   VSS
   xsn1b    n      4    20  1 1  sn1_1   nbias   sn1_2   VSS
   xsn1c    n      4    20  1 1  sn1_2   nbias   VSS     VSS
@@ -191,10 +191,10 @@ set olpf_devices(olpf_ccii) {
   xbp1b    p     13    15  1 1  bp1_1   pbias   VDD     VDD
   xbp2a    p     13    15  1 1  foldn   pbias   bp2_1   VDD
   xbp2b    p     13    15  1 1  bp2_1   pbias   VDD     VDD
-  xfn      pl     4     1  1 1  dn      fngate  foldn   VDD
+  xfn      pl     4     1  1 1  dn      fngate  foldn   foldn
   xfngs1a  p     13    15  1 1  ngate   pbias   fngs1_1 VDD
   xfngs1b  p     13    15  1 1  fngs1_1 pbias   VDD     VDD
-  xfng     pl     4     1  1 1  fngate  fngate  ngate   VDD
+  xfng     pl     4     1  1 1  fngate  fngate  ngate   ngate
   xfngka   n      4    20  1 1  fngate  nbias   fngk_1  VSS
   xfngkb   n      4    20  1 1  fngk_1  nbias   fngk_2  VSS
   xfngkc   n      4    20  1 1  fngk_2  nbias   VSS     VSS
