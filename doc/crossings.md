@@ -27,7 +27,11 @@ where CORNERS is the eight corners above, separated by commas. They come from th
 commit that adds this table, with the CCII headroom mend of the design failures note (section
 Offset across the inductor) in place.
 
-## Results
+## Results on the schematic
+
+This table was taken with every block as schematic, the core included, before the core was drawn
+into the configuration. Its response and psr rows are therefore schematic figures and are kept for
+the record only. The next section has the same benches on the extracted core.
 
 | bench, figure | slow_cold | fast_hot_low_supply | slow_fast_passives | fast_slow_passives | typical_hot_high_supply | slow_fast_cold | fast_slow_cold | fast_cold_low_supply |
 |---|---|---|---|---|---|---|---|---|
@@ -77,3 +81,47 @@ tuning ratio at least 7.99, against 0.5 dB and 7.5.
 - bank_ron leakage rises to 0.73 nA at fast_hot_low_supply, because the bench sweeps TOP to 1.1 V
   whatever the supply, which forward-biases the switch wells (on HOLDV) by 0.29 V. In use TOP stays
   within 0.1 V of VMID.
+
+## Rejection and response on the extracted core
+
+The configuration now simulates the drawn core extracted from its layout (capacitance only), as the
+specification's configuration does, and `make crossings` builds the layout first. Both tables below
+come from
+
+```
+signoff sim sweeps/crossings.toml psr response --corner CORNERS -j 2 --out build/runs/NAME
+```
+
+at vin_ofs = 0. "Before" is the core of commit 5758632. "After" is this branch at commit 5d569c3,
+with the conveyor changes of the design failures note (section Supply rejection at the crossings).
+Every worst psr figure is at code 0. The xy, n1 and vc rows are the rejection of VDD at X less Y of
+the conveyor, at N1 and at VC, at code 0, which the psr bench prints since this change.
+
+| bench, figure | slow_cold | fast_hot_low_supply | slow_fast_passives | fast_slow_passives | typical_hot_high_supply | slow_fast_cold | fast_slow_cold | fast_cold_low_supply |
+|---|---|---|---|---|---|---|---|---|
+| psr_100k_db, before | 44.2 | 40.0 | 38.0 | 45.3 | 42.8 | 41.2 | 42.0 | 39.1 |
+| psr_100k_db, after | 46.3 | 42.0 | 40.1 | 47.4 | 44.8 | 43.2 | 44.3 | 41.5 |
+| psr_10m_db, before | 60.5 | 55.9 | 56.7 | 61.3 | 59.7 | 58.7 | 60.1 | 58.0 |
+| psr_10m_db, after | 60.5 | 55.9 | 56.7 | 61.3 | 59.7 | 58.7 | 60.1 | 58.0 |
+| vmid_psr_100k_db, before | 38.4 | 34.7 | 34.1 | 39.5 | 37.4 | 36.3 | 36.9 | 34.4 |
+| vmid_psr_100k_db, after | 38.2 | 34.6 | 33.9 | 39.2 | 37.2 | 36.1 | 36.6 | 34.2 |
+| xy_psr_100k_db, after | 29.5 | 32.6 | 30.5 | 32.1 | 33.1 | 29.4 | 30.8 | 31.8 |
+| n1_psr_100k_db, after | 34.4 | 34.8 | 33.6 | 36.5 | 36.4 | 32.9 | 35.3 | 34.7 |
+| vc_psr_100k_db, after | 53.5 | 47.8 | 52.6 | 72.1 | 56.6 | 57.9 | 58.6 | 50.5 |
+| tuning_ratio, before | 8.06 | 7.81 | 8.13 | 7.84 | 7.83 | 8.00 | 8.04 | 8.00 |
+| tuning_ratio, after | 8.08 | 7.83 | 8.14 | 7.86 | 7.85 | 8.01 | 8.06 | 8.01 |
+| peaking_db (worst code), before | 0.14 | 0.00 | 0.14 | 0.00 | 0.00 | 0.08 | 0.13 | 0.08 |
+| peaking_db (worst code), after | 0.16 | 0.00 | 0.16 | 0.00 | 0.00 | 0.08 | 0.15 | 0.08 |
+| fc_phase_deg, before | -99.5 to -97.2 | -88.7 to -88.0 | -103.5 to -97.9 | -86.7 to -85.0 | -88.4 to -87.2 | -98.0 to -96.4 | -100.6 to -98.1 | -99.2 to -96.5 |
+| fc_phase_deg, after | -99.6 to -97.2 | -88.7 to -88.1 | -103.5 to -98.0 | -86.7 to -85.0 | -88.5 to -87.3 | -98.1 to -96.5 | -100.7 to -98.2 | -99.3 to -96.6 |
+| fc_error_pct (worst code), before | 18.18 | 23.81 | 40.98 | 28.29 | 5.37 | 2.87 | 2.43 | 31.86 |
+| fc_error_pct (worst code), after | 18.15 | 23.83 | 41.13 | 28.09 | 5.11 | 2.92 | 2.59 | 31.94 |
+
+The extraction costs 4 to 6 dB of rejection at 100 kHz against the schematic table, and the three
+crossings that are cold or hot at 1.62 V with low passives are the worst. With the change every
+crossing meets the specification's 40 dB at vin_ofs = 0, but slow_fast_passives keeps only 0.1 dB
+and no crossing below 43 dB reaches the plan. The response figures barely move.
+
+The crossings within 2 dB of the limit, slow_fast_passives and fast_cold_low_supply, are judged in
+CI by signoff/olpf_crossings.toml at vin_ofs = -50, 0 and +50 mV. fast_hot_low_supply reads 42.0 dB
+and is not in that configuration, since each corner there adds six whole-IP AC runs to CI.

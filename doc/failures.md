@@ -252,3 +252,51 @@ whose log grid interpolates.
   of 0.19% (`signoff sim signoff/olpf.toml settle --corner tt`). With a full CLK period between break
   and make, the CI run of commit d898f45 reads 8.44% at slow (2.68% before), within the project's
   15% row, which we have not yet traced.
+
+## Supply rejection at the crossings
+
+On the extracted core psr_100k missed at the cold crossings with low passives: 38.0 dB at ss,
+1.62 V, -40 C and 39.1 dB at ff, 1.62 V, -40 C, both at code 0 (crossings note, section Rejection
+and response on the extracted core). The what-if figures below come from plain ngspice on the deck
+of the slow_fast_passives psr run of `make crossings`, code 0 at 100 kHz, edited as each entry says.
+
+- **Finding the path.** A superposition run fed every VDD connection of the IP through a zero-volt
+  source of its own group and gave one group at a time the AC drive. The parts add up to the whole
+  (-38.00 dB), and no group dominates: the P units on pbias with their wiring, the conveyor's p
+  mirrors with pcas, and the bias cell each give about -44 dB, and the rest stays under -51 dB. N1
+  carries -31 dB and VC only -70 dB, and V(N1)/V(VOUT) is -0.46 - 2.2j, the ratio that a source in
+  series with the inductor gives. The conveyor alone (schematic, Y, VOUT and both Z ports held, X
+  loaded by olpf_r1) moves X by -47.5 dB at 1 kHz and -34.5 dB at 100 kHz, rising with frequency, so
+  the main path is capacitance from VDD into the n-side level shift of the conveyor, which moves
+  X against Y. Holding ngate to AC ground in that bench takes X down to -42.8 dB.
+- **Attempt 8 (what-if, dropped): layout alone.** Removing every extracted capacitor of one net
+  gains 1.24 dB on pbias, 0.79 dB on ngate, 0.65 dB on VC, 0.39 dB on N1 and 0.33 dB on phigh, and
+  under 0.35 dB on any other of the 36 largest nets. All five nets together read 41.46 dB, so no
+  layout change reaches the 43 dB of the plan.
+- **Attempt 9 (what-if, dropped): bias lines and decaps.** NB or PB held quiet at their consumers
+  gains 0.25 and 0.09 dB, and pbias held on VDD 1.84 dB. A decap of 5 pF from pbias to VDD gains
+  0.2 dB, 2 pF from pcas to VDD loses 0.1 dB and 1 pF from dp to VDD gains 0.9 dB. 2 pF from tp to
+  VDD gains 2.4 dB, but it slows the Z- copy as in attempt 3 above. None was kept.
+- **Attempt 10 (kept): the fold diodes' wells and the follower cascode.** xfn and xfng had their
+  wells on VDD while their sources sit on foldn and ngate, so the supply moved their thresholds and
+  reached ngate through their junctions. xnk, the follower cascode, has its drain on VDD, and its
+  160 um of gate-drain overlap put about 14 fF of the 24 fF from VDD into ngate. Holding those
+  three devices' VDD quiet in the what-if deck read 40.21 dB. Fix: the wells of xfn and xfng on
+  their sources (same density and body tie, so foldn still sits at ngate), and xnk at half its width,
+  which leaves nyd about 14 mV under X. psr_100k read 39.7 dB at slow_fast_passives and 41.1 dB at
+  fast_cold_low_supply (`signoff sim sweeps/crossings.toml psr --corner CORNER`, extracted core).
+- **Attempt 11 (kept): xnk at a quarter width.** The conveyor bench at slow_fast_passives put X at
+  -36.2 dB with xnk at 80 um and -36.7 dB at 40 um, and ccii_dc at tt, slow and fast kept V_XY
+  within 0.74 mV and the Z copy errors within 0.71 nA over the input DC range. Fix: xnk at 40 um,
+  nyd about 30 mV under X. The new extraction put the fixed unit's excess at +0.088 pF
+  (cl_fixed_unit), so the C_L fixed-unit trim went from 0.23 to 0.32 pF, which reads -0.005 pF and
+  inductor_phase at most 93.61 deg (`signoff run signoff/olpf_core.toml`, SIGNOFF PASS). psr_100k
+  reads 40.1 dB at slow_fast_passives and 41.5 dB at fast_cold_low_supply, and at least 42.0 dB at
+  the other crossings (crossings note).
+
+The row now holds at every crossing, but the plan's 43 dB is not reached at the three cold or hot
+low-supply crossings with low passives. What remains is the n-side level shift itself: the P units
+into ngate and phigh couple VDD through their drain junctions and pbias overlap, ngate keeps 10 fF
+of wiring to VDD, and X still moves by -30.5 dB at slow_fast_passives. Closing it needs a change to
+the conveyor's level shift (for example P units that reach ngate through a cascode, which costs
+headroom at slow), not a change of the wiring.
