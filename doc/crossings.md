@@ -120,8 +120,20 @@ the conveyor, at N1 and at VC, at code 0, which the psr bench prints since this 
 The extraction costs 4 to 6 dB of rejection at 100 kHz against the schematic table, and the three
 crossings that are cold or hot at 1.62 V with low passives are the worst. With the change every
 crossing meets the specification's 40 dB at vin_ofs = 0, but slow_fast_passives keeps only 0.1 dB
-and no crossing below 43 dB reaches the plan. The response figures barely move.
+there, and the crossings under 43 dB stay under the plan. The response figures barely move.
 
 The crossings within 2 dB of the limit, slow_fast_passives and fast_cold_low_supply, are judged in
 CI by signoff/olpf_crossings.toml at vin_ofs = -50, 0 and +50 mV. fast_hot_low_supply reads 42.0 dB
-and is not in that configuration, since each corner there adds six whole-IP AC runs to CI.
+and is not in that configuration, since each corner there adds eight whole-IP AC runs to CI.
+
+The input end at +50 mV is worse. `signoff run signoff/olpf_crossings.toml -j 2` on this branch
+(commit 6904d51) gives, at code 0:
+
+| corner | psr_100k_db at -50 mV | at 0 | at +50 mV | psr_10m_db | peaking_db | tuning_ratio |
+|---|---|---|---|---|---|---|
+| slow_fast_passives | 40.8 | 40.1 | 38.6 | 56.7 | 0.17 | 8.14 |
+| fast_cold_low_supply | 41.8 | 41.5 | 40.9 | 58.0 | 0.08 | 8.01 |
+
+So psr_100k misses at slow_fast_passives and +50 mV by 1.4 dB, and the row stands in the pending
+list. Every other row of that configuration is met, and the phase at each code's corner lies
+between -103.5 and -96.6 deg.

@@ -294,8 +294,12 @@ of the slow_fast_passives psr run of `make crossings`, code 0 at 100 kHz, edited
   reads 40.1 dB at slow_fast_passives and 41.5 dB at fast_cold_low_supply, and at least 42.0 dB at
   the other crossings (crossings note).
 
-The row now holds at every crossing, but the plan's 43 dB is not reached at the three cold or hot
-low-supply crossings with low passives. What remains is the n-side level shift itself: the P units
+The row now holds at every crossing at vin_ofs = 0, but not at the input's upper end: at +50 mV
+slow_fast_passives reads 38.6 dB (`signoff run signoff/olpf_crossings.toml -j 2`), where Y sits
+higher and the n-side level shift has less room. The plan's 43 dB is not reached at the three cold
+or hot low-supply crossings with low passives. At the CI corners the change raised psr_100k from
+42.57 to 44.7 dB at tt, from 44.22 to 46.3 dB at slow and from 40.20 to 42.2 dB at fast
+(`signoff sim signoff/olpf.toml psr --corner tt,slow,fast --at vin_ofs=0`, this branch). What remains is the n-side level shift itself: the P units
 into ngate and phigh couple VDD through their drain junctions and pbias overlap, ngate keeps 10 fF
 of wiring to VDD, and X still moves by -30.5 dB at slow_fast_passives. Closing it needs a change to
 the conveyor's level shift (for example P units that reach ngate through a cascode, which costs
