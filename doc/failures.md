@@ -292,7 +292,12 @@ of the slow_fast_passives psr run of `make crossings`, code 0 at 100 kHz, edited
   (cl_fixed_unit), so the C_L fixed-unit trim went from 0.23 to 0.32 pF, which reads -0.005 pF and
   inductor_phase at most 93.61 deg (`signoff run signoff/olpf_core.toml`, SIGNOFF PASS). psr_100k
   reads 40.1 dB at slow_fast_passives and 41.5 dB at fast_cold_low_supply, and at least 42.0 dB at
-  the other crossings (crossings note).
+  the other crossings (crossings note). The offset row reads 2.36 mV sigma at tt on the extracted
+  core (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`), against 2.09 mV for commit
+  5758632 in the same command. On the schematic it reads 1.94 mV with xnk at 40 um and 1.93 mV at
+  80 um, as before the change, so we take the rise as a new draw of the extracted core's mismatch
+  (its devices are split into fingers, and the change removes twelve of them), within the 13% that
+  a sigma from 30 samples carries. This is not proven, and the row keeps only 0.14 mV.
 
 The row now holds at every crossing at vin_ofs = 0, but not at the input's upper end: at +50 mV
 slow_fast_passives reads 38.6 dB (`signoff run signoff/olpf_crossings.toml -j 2`), where Y sits
