@@ -4,6 +4,9 @@
 * Every source and sink is a P or N unit at Ib/6 in moderate inversion, with its drain
 * held near the voltage its copies see, since a 0.5 V spread moved the unit current by
 * several percent. Units longer than the 20 um model limit are split in series.
+* Every P unit ends in a 2/0.5 piece at its drain. That piece saturates and shields the long
+* pieces, whose drain junction and pbias overlap otherwise carry the supply into the level shifts
+* and so onto X. All P units carry it, so their ratios hold.
 xrefc pbias rcas refd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, keeps VDD off the reference and is narrow so that refd sits low under pbias
 xrefa refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two NB units sink 2 Ib, so pbias slews in about 100 us at slow
 xrefb refd NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,33 +20,47 @@ xrcda rcas rcas rcd_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0
 xrcdb rcd_1 rcas rcd_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrcdc rcd_2 rcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdc pbias pcas pdrain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the diode drain where the sources sit
-xpd1a pdrain pbias pd1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twelve P units, 13/30 in two pieces, Ib/6 each at IC near 1.5
+xpd1c pdrain pbias pd1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd1a pd1_2 pbias pd1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twelve P units, 13/30 in two pieces and the drain piece, Ib/6 each at IC near 1.5
 xpd1b pd1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd2a pdrain pbias pd2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd2c pdrain pbias pd2_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd2a pd2_2 pbias pd2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd2b pd2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd3a pdrain pbias pd3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd3c pdrain pbias pd3_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd3a pd3_2 pbias pd3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd3b pd3_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd4a pdrain pbias pd4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd4c pdrain pbias pd4_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd4a pd4_2 pbias pd4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd4b pd4_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd5a pdrain pbias pd5_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd5c pdrain pbias pd5_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd5a pd5_2 pbias pd5_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd5b pd5_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd6a pdrain pbias pd6_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd6c pdrain pbias pd6_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd6a pd6_2 pbias pd6_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd6b pd6_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd7a pdrain pbias pd7_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd7c pdrain pbias pd7_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd7a pd7_2 pbias pd7_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd7b pd7_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd8a pdrain pbias pd8_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd8c pdrain pbias pd8_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd8a pd8_2 pbias pd8_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd8b pd8_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd9a pdrain pbias pd9_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd9c pdrain pbias pd9_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd9a pd9_2 pbias pd9_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd9b pd9_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd10a pdrain pbias pd10_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd10c pdrain pbias pd10_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd10a pd10_2 pbias pd10_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd10b pd10_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd11a pdrain pbias pd11_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd11c pdrain pbias pd11_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd11a pd11_2 pbias pd11_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd11b pd11_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xpd12a pdrain pbias pd12_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xpd12c pdrain pbias pd12_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd12a pd12_2 pbias pd12_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpd12b pd12_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xns1a nfeed pbias ns1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units set the N unit
+xns1c nfeed pbias ns1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1a ns1_2 pbias ns1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units set the N unit
 xns1b ns1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xns2a nfeed pbias ns2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xns2c nfeed pbias ns2_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns2a ns2_2 pbias ns2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xns2b ns2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xnsc nbias pcas nfeed VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds their drains with the other P units
 xndc nbias ncas ndrain VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the diode drain near the sinks
@@ -55,7 +72,8 @@ xnd2b nd2_1 nbias nd2_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=
 xnd2c nd2_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
-xcbsa ncas pbias cbs_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit
+xcbsc ncas pbias cbs_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbsa cbs_2 pbias cbs_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit
 xcbsb cbs_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xcbna ncas ncas cbn_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long lvt diode, VGS about 0.25 V over the cascodes
 xcbnb cbn_1 ncas cbn_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -76,13 +94,17 @@ xcbp pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.12
 * on VDD, so its gate-drain overlap couples the supply into ngate. It is drawn at a quarter of the width
 * that would put nyd exactly at X, which quarters that coupling.
 * Four chain units cut the ngate impedance, since the Cgs of xmn couples X onto ngate.
-xsb1a ngate pbias sb1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; four P units, 4 Ib/6 into the chain
+xsb1c ngate pbias sb1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain piece of the unit
+xsb1a sb1_2 pbias sb1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; four P units, 4 Ib/6 into the chain
 xsb1b sb1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsb2a ngate pbias sb2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsb2c ngate pbias sb2_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb2a sb2_2 pbias sb2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsb2b sb2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsb3a ngate pbias sb3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsb3c ngate pbias sb3_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb3a sb3_2 pbias sb3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsb3b sb3_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsb4a ngate pbias sb4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsb4c ngate pbias sb4_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb4a sb4_2 pbias sb4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsb4b sb4_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xd1a ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; W/L 40 keeps ngate off VDD at slow with low passives
 xd1b ngate ngate nmid VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -125,17 +147,23 @@ xsn8c sn8_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 * P SIDE LEVEL SHIFT
 * The wells of xe2, xpk and xmp sit at pyd, which follows pgate, so the gate-to-well
 * capacitance of xmp is bootstrapped and X does not pull pgate.
-xsp1a phigh pbias sp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; six P units, follower plus chain
+xsp1c phigh pbias sp1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain piece of the unit
+xsp1a sp1_2 pbias sp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; six P units, follower plus chain
 xsp1b sp1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsp2a phigh pbias sp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsp2c phigh pbias sp2_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2a sp2_2 pbias sp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsp2b sp2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsp3a phigh pbias sp3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsp3c phigh pbias sp3_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp3a sp3_2 pbias sp3_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsp3b sp3_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsp4a phigh pbias sp4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsp4c phigh pbias sp4_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp4a sp4_2 pbias sp4_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsp4b sp4_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsp5a phigh pbias sp5_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsp5c phigh pbias sp5_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp5a sp5_2 pbias sp5_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsp5b sp5_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsp6a phigh pbias sp6_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsp6c phigh pbias sp6_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp6a sp6_2 pbias sp6_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xsp6b sp6_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xpya pyd Y phigh phigh sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; three units, W/L 30 for headroom at slow
 xpyb pyd Y phigh phigh sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -169,12 +197,15 @@ xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=12
 * foldn tracks ngate through xfng in the same way. Held from pcas it followed VDD, and the
 * DIBL of xmn and the foldn capacitance then put the supply on X and Z+. The wells of xfn and
 * xfng sit on their sources, since on VDD their body effect and junctions moved ngate with the supply.
-xbp1a foldn pbias bp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units, Iq plus the fold current
+xbp1c foldn pbias bp1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp1a bp1_2 pbias bp1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; two P units, Iq plus the fold current
 xbp1b bp1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xbp2a foldn pbias bp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xbp2c foldn pbias bp2_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp2a bp2_2 pbias bp2_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xbp2b bp2_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xfn dn fngate foldn foldn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, low impedance at foldn, well on its source
-xfngs1a ngate pbias fngs1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into ngate for the xfng diode
+xfngs1c ngate pbias fngs1_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain piece of the unit
+xfngs1a fngs1_2 pbias fngs1_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into ngate for the xfng diode
 xfngs1b fngs1_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xfng fngate fngate ngate ngate sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density and body tie as xfn, so foldn sits at ngate
 xfngka fngate nbias fngk_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N unit, returns the xfng current
@@ -187,7 +218,8 @@ xbn2a foldp nbias bn2_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=
 xbn2b bn2_1 nbias bn2_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn2c bn2_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfp dp fgate foldp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion, low impedance at foldp
-xfgsa fgate pbias fgs_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into the xfg diode
+xfgsc fgate pbias fgs_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfgsa fgs_2 pbias fgs_1 VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; P unit into the xfg diode
 xfgsb fgs_1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xfg fgate fgate pgate VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same density as xfp, so foldp sits at pgate
 xfgka pgate nbias fgk_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; N unit, returns the xfg current

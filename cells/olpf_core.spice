@@ -11,6 +11,6 @@ xota VC VMID VOUT N1 VDD VSS NB olpf_ota
 
 * INDUCTOR CAPACITOR BANK
 * Returned to VMID so that the OTA sees only the capacitor voltage. The trim takes out the parasitic at VC.
-xcl VC VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank_rz trim_pf=0.32
+xcl VC VMID VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank_rz trim_pf=0.26
 
 .ends

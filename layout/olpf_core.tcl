@@ -58,33 +58,47 @@ set olpf_devices(olpf_ccii) {
   xrcdb    nl  0.42    20  1 1  rcd_1   rcas    rcd_2   VSS
   xrcdc    nl  0.42    20  1 1  rcd_2   rcas    VSS     VSS
   xpdc     pl     4     1  1 1  pbias   pcas    pdrain  VDD
-  xpd1a    p     13    15  1 1  pdrain  pbias   pd1_1   VDD
+  xpd1c    p      2   0.5  1 1  pdrain  pbias   pd1_2   VDD
+  xpd1a    p     13    15  1 1  pd1_2   pbias   pd1_1   VDD
   xpd1b    p     13    15  1 1  pd1_1   pbias   VDD     VDD
-  xpd2a    p     13    15  1 1  pdrain  pbias   pd2_1   VDD
+  xpd2c    p      2   0.5  1 1  pdrain  pbias   pd2_2   VDD
+  xpd2a    p     13    15  1 1  pd2_2   pbias   pd2_1   VDD
   xpd2b    p     13    15  1 1  pd2_1   pbias   VDD     VDD
-  xpd3a    p     13    15  1 1  pdrain  pbias   pd3_1   VDD
+  xpd3c    p      2   0.5  1 1  pdrain  pbias   pd3_2   VDD
+  xpd3a    p     13    15  1 1  pd3_2   pbias   pd3_1   VDD
   xpd3b    p     13    15  1 1  pd3_1   pbias   VDD     VDD
-  xpd4a    p     13    15  1 1  pdrain  pbias   pd4_1   VDD
+  xpd4c    p      2   0.5  1 1  pdrain  pbias   pd4_2   VDD
+  xpd4a    p     13    15  1 1  pd4_2   pbias   pd4_1   VDD
   xpd4b    p     13    15  1 1  pd4_1   pbias   VDD     VDD
-  xpd5a    p     13    15  1 1  pdrain  pbias   pd5_1   VDD
+  xpd5c    p      2   0.5  1 1  pdrain  pbias   pd5_2   VDD
+  xpd5a    p     13    15  1 1  pd5_2   pbias   pd5_1   VDD
   xpd5b    p     13    15  1 1  pd5_1   pbias   VDD     VDD
-  xpd6a    p     13    15  1 1  pdrain  pbias   pd6_1   VDD
+  xpd6c    p      2   0.5  1 1  pdrain  pbias   pd6_2   VDD
+  xpd6a    p     13    15  1 1  pd6_2   pbias   pd6_1   VDD
   xpd6b    p     13    15  1 1  pd6_1   pbias   VDD     VDD
-  xpd7a    p     13    15  1 1  pdrain  pbias   pd7_1   VDD
+  xpd7c    p      2   0.5  1 1  pdrain  pbias   pd7_2   VDD
+  xpd7a    p     13    15  1 1  pd7_2   pbias   pd7_1   VDD
   xpd7b    p     13    15  1 1  pd7_1   pbias   VDD     VDD
-  xpd8a    p     13    15  1 1  pdrain  pbias   pd8_1   VDD
+  xpd8c    p      2   0.5  1 1  pdrain  pbias   pd8_2   VDD
+  xpd8a    p     13    15  1 1  pd8_2   pbias   pd8_1   VDD
   xpd8b    p     13    15  1 1  pd8_1   pbias   VDD     VDD
-  xpd9a    p     13    15  1 1  pdrain  pbias   pd9_1   VDD
+  xpd9c    p      2   0.5  1 1  pdrain  pbias   pd9_2   VDD
+  xpd9a    p     13    15  1 1  pd9_2   pbias   pd9_1   VDD
   xpd9b    p     13    15  1 1  pd9_1   pbias   VDD     VDD
-  xpd10a   p     13    15  1 1  pdrain  pbias   pd10_1  VDD
+  xpd10c   p      2   0.5  1 1  pdrain  pbias   pd10_2  VDD
+  xpd10a   p     13    15  1 1  pd10_2  pbias   pd10_1  VDD
   xpd10b   p     13    15  1 1  pd10_1  pbias   VDD     VDD
-  xpd11a   p     13    15  1 1  pdrain  pbias   pd11_1  VDD
+  xpd11c   p      2   0.5  1 1  pdrain  pbias   pd11_2  VDD
+  xpd11a   p     13    15  1 1  pd11_2  pbias   pd11_1  VDD
   xpd11b   p     13    15  1 1  pd11_1  pbias   VDD     VDD
-  xpd12a   p     13    15  1 1  pdrain  pbias   pd12_1  VDD
+  xpd12c   p      2   0.5  1 1  pdrain  pbias   pd12_2  VDD
+  xpd12a   p     13    15  1 1  pd12_2  pbias   pd12_1  VDD
   xpd12b   p     13    15  1 1  pd12_1  pbias   VDD     VDD
-  xns1a    p     13    15  1 1  nfeed   pbias   ns1_1   VDD
+  xns1c    p      2   0.5  1 1  nfeed   pbias   ns1_2   VDD
+  xns1a    p     13    15  1 1  ns1_2   pbias   ns1_1   VDD
   xns1b    p     13    15  1 1  ns1_1   pbias   VDD     VDD
-  xns2a    p     13    15  1 1  nfeed   pbias   ns2_1   VDD
+  xns2c    p      2   0.5  1 1  nfeed   pbias   ns2_2   VDD
+  xns2a    p     13    15  1 1  ns2_2   pbias   ns2_1   VDD
   xns2b    p     13    15  1 1  ns2_1   pbias   VDD     VDD
   xnsc     pl     2     1  1 1  nbias   pcas    nfeed   VDD
   xndc     nl     4     1  1 1  nbias   ncas    ndrain  VSS
@@ -94,7 +108,8 @@ set olpf_devices(olpf_ccii) {
   xnd2a    n      4    20  1 1  ndrain  nbias   nd2_1   VSS
   xnd2b    n      4    20  1 1  nd2_1   nbias   nd2_2   VSS
   xnd2c    n      4    20  1 1  nd2_2   nbias   VSS     VSS
-  xcbsa    p     13    15  1 1  ncas    pbias   cbs_1   VDD
+  xcbsc    p      2   0.5  1 1  ncas    pbias   cbs_2   VDD
+  xcbsa    p     13    15  1 1  cbs_2    pbias   cbs_1   VDD
   xcbsb    p     13    15  1 1  cbs_1   pbias   VDD     VDD
   xcbna    nl  0.42    20  1 1  ncas    ncas    cbn_1   VSS
   xcbnb    nl  0.42    20  1 1  cbn_1   ncas    cbn_2   VSS
@@ -107,13 +122,17 @@ set olpf_devices(olpf_ccii) {
   xcbke    n      1     4  1 1  cbk_4   NB      cbk_5   VSS
   xcbkf    n      1     4  1 1  cbk_5   NB      VSS     VSS
   xcbp     pl  0.42    20  1 1  pcas    pcas    VDD     VDD
-  xsb1a    p     13    15  1 1  ngate   pbias   sb1_1   VDD
+  xsb1c    p      2   0.5  1 1  ngate   pbias   sb1_2   VDD
+  xsb1a    p     13    15  1 1  sb1_2   pbias   sb1_1   VDD
   xsb1b    p     13    15  1 1  sb1_1   pbias   VDD     VDD
-  xsb2a    p     13    15  1 1  ngate   pbias   sb2_1   VDD
+  xsb2c    p      2   0.5  1 1  ngate   pbias   sb2_2   VDD
+  xsb2a    p     13    15  1 1  sb2_2   pbias   sb2_1   VDD
   xsb2b    p     13    15  1 1  sb2_1   pbias   VDD     VDD
-  xsb3a    p     13    15  1 1  ngate   pbias   sb3_1   VDD
+  xsb3c    p      2   0.5  1 1  ngate   pbias   sb3_2   VDD
+  xsb3a    p     13    15  1 1  sb3_2   pbias   sb3_1   VDD
   xsb3b    p     13    15  1 1  sb3_1   pbias   VDD     VDD
-  xsb4a    p     13    15  1 1  ngate   pbias   sb4_1   VDD
+  xsb4c    p      2   0.5  1 1  ngate   pbias   sb4_2   VDD
+  xsb4a    p     13    15  1 1  sb4_2   pbias   sb4_1   VDD
   xsb4b    p     13    15  1 1  sb4_1   pbias   VDD     VDD
   xd1a     nl    40     1  1 4  ngate   ngate   nmid    VSS
   xd1b     nl    40     1  1 4  ngate   ngate   nmid    VSS
@@ -152,17 +171,23 @@ set olpf_devices(olpf_ccii) {
   xsn8a    n      4    20  1 1  nlow    nbias   sn8_1   VSS
   xsn8b    n      4    20  1 1  sn8_1   nbias   sn8_2   VSS
   xsn8c    n      4    20  1 1  sn8_2   nbias   VSS     VSS
-  xsp1a    p     13    15  1 1  phigh   pbias   sp1_1   VDD
+  xsp1c    p      2   0.5  1 1  phigh   pbias   sp1_2   VDD
+  xsp1a    p     13    15  1 1  sp1_2   pbias   sp1_1   VDD
   xsp1b    p     13    15  1 1  sp1_1   pbias   VDD     VDD
-  xsp2a    p     13    15  1 1  phigh   pbias   sp2_1   VDD
+  xsp2c    p      2   0.5  1 1  phigh   pbias   sp2_2   VDD
+  xsp2a    p     13    15  1 1  sp2_2   pbias   sp2_1   VDD
   xsp2b    p     13    15  1 1  sp2_1   pbias   VDD     VDD
-  xsp3a    p     13    15  1 1  phigh   pbias   sp3_1   VDD
+  xsp3c    p      2   0.5  1 1  phigh   pbias   sp3_2   VDD
+  xsp3a    p     13    15  1 1  sp3_2   pbias   sp3_1   VDD
   xsp3b    p     13    15  1 1  sp3_1   pbias   VDD     VDD
-  xsp4a    p     13    15  1 1  phigh   pbias   sp4_1   VDD
+  xsp4c    p      2   0.5  1 1  phigh   pbias   sp4_2   VDD
+  xsp4a    p     13    15  1 1  sp4_2   pbias   sp4_1   VDD
   xsp4b    p     13    15  1 1  sp4_1   pbias   VDD     VDD
-  xsp5a    p     13    15  1 1  phigh   pbias   sp5_1   VDD
+  xsp5c    p      2   0.5  1 1  phigh   pbias   sp5_2   VDD
+  xsp5a    p     13    15  1 1  sp5_2   pbias   sp5_1   VDD
   xsp5b    p     13    15  1 1  sp5_1   pbias   VDD     VDD
-  xsp6a    p     13    15  1 1  phigh   pbias   sp6_1   VDD
+  xsp6c    p      2   0.5  1 1  phigh   pbias   sp6_2   VDD
+  xsp6a    p     13    15  1 1  sp6_2   pbias   sp6_1   VDD
   xsp6b    p     13    15  1 1  sp6_1   pbias   VDD     VDD
   xpya     pl    60     2  1 6  pyd     Y       phigh   phigh
   xpyb     pl    60     2  1 6  pyd     Y       phigh   phigh
@@ -187,12 +212,15 @@ set olpf_devices(olpf_ccii) {
   xsa3c    n      4    20  1 1  sa3_2   nbias   VSS     VSS
   xmn      nl    40     1  1 4  foldn   ngate   X       VSS
   xmp      pl    60     2  1 6  foldp   pgate   X       pyd
-  xbp1a    p     13    15  1 1  foldn   pbias   bp1_1   VDD
+  xbp1c    p      2   0.5  1 1  foldn   pbias   bp1_2   VDD
+  xbp1a    p     13    15  1 1  bp1_2   pbias   bp1_1   VDD
   xbp1b    p     13    15  1 1  bp1_1   pbias   VDD     VDD
-  xbp2a    p     13    15  1 1  foldn   pbias   bp2_1   VDD
+  xbp2c    p      2   0.5  1 1  foldn   pbias   bp2_2   VDD
+  xbp2a    p     13    15  1 1  bp2_2   pbias   bp2_1   VDD
   xbp2b    p     13    15  1 1  bp2_1   pbias   VDD     VDD
   xfn      pl     4     1  1 1  dn      fngate  foldn   foldn
-  xfngs1a  p     13    15  1 1  ngate   pbias   fngs1_1 VDD
+  xfngs1c  p      2   0.5  1 1  ngate   pbias   fngs1_2 VDD
+  xfngs1a  p     13    15  1 1  fngs1_2   pbias   fngs1_1 VDD
   xfngs1b  p     13    15  1 1  fngs1_1 pbias   VDD     VDD
   xfng     pl     4     1  1 1  fngate  fngate  ngate   ngate
   xfngka   n      4    20  1 1  fngate  nbias   fngk_1  VSS
@@ -205,7 +233,8 @@ set olpf_devices(olpf_ccii) {
   xbn2b    n      4    20  1 1  bn2_1   nbias   bn2_2   VSS
   xbn2c    n      4    20  1 1  bn2_2   nbias   VSS     VSS
   xfp      nl     2     1  1 1  dp      fgate   foldp   VSS
-  xfgsa    p     13    15  1 1  fgate   pbias   fgs_1   VDD
+  xfgsc    p      2   0.5  1 1  fgate   pbias   fgs_2   VDD
+  xfgsa    p     13    15  1 1  fgs_2   pbias   fgs_1   VDD
   xfgsb    p     13    15  1 1  fgs_1   pbias   VDD     VDD
   xdca     pl    13    15  1 1  VDD     pbias   VDD     VDD
   xdcb     pl    13    15  1 1  VDD     pbias   VDD     VDD
@@ -333,6 +362,9 @@ set olpf_rows(olpf_ccii) {
   {xsb1a xsb1b xsb2a xsb2b xsb3a xsb3b xsb4a xsb4b xfngs1a xfngs1b}
   {xsp1a xsp1b xsp2a xsp2b xsp3a xsp3b xsp4a xsp4b xsp5a xsp5b}
   {xsp6a xsp6b xbp1a xbp1b xbp2a xbp2b xfgsa xfgsb xdca xdcb}
+  {xsb1c xsb2c xsb3c xsb4c xfngs1c xsp1c xsp2c xsp3c xsp4c xsp5c xsp6c}
+  {xpd1c xpd2c xpd3c xpd4c xpd5c xpd6c xpd7c xpd8c xpd9c}
+  {xpd10c xpd11c xpd12c xns1c xns2c xcbsc xbp1c xbp2c xfgsc}
 }
 
 # BLOCK PORTS
