@@ -92,8 +92,10 @@ come from
 signoff sim sweeps/crossings.toml psr response --corner CORNERS -j 2 --out build/runs/NAME
 ```
 
-at vin_ofs = 0. "Before" is the core of commit 5758632. "After" is this branch at commit 5d569c3,
-with the conveyor changes of the design failures note (section Supply rejection at the crossings).
+at vin_ofs = 0. "Before" is the core of commit 5758632. "After" is commit 5d569c3, with the
+conveyor changes of attempts 10 and 11 in the design failures note (section Supply rejection at the
+crossings). "Drain piece" is commit e8d6524, with attempt 13 of that section, and has the psr bench
+only (build/runs/cas_cross).
 Every worst psr figure is at code 0. The xy, n1 and vc rows are the rejection of VDD at X less Y of
 the conveyor, at N1 and at VC, at code 0, which the psr bench prints since this change.
 
@@ -101,13 +103,19 @@ the conveyor, at N1 and at VC, at code 0, which the psr bench prints since this 
 |---|---|---|---|---|---|---|---|---|
 | psr_100k_db, before | 44.2 | 40.0 | 38.0 | 45.3 | 42.8 | 41.2 | 42.0 | 39.1 |
 | psr_100k_db, after | 46.3 | 42.0 | 40.1 | 47.4 | 44.8 | 43.2 | 44.3 | 41.5 |
+| psr_100k_db, drain piece | 53.3 | 46.5 | 45.7 | 52.7 | 49.5 | 49.5 | 50.3 | 46.5 |
 | psr_10m_db, before | 60.5 | 55.9 | 56.7 | 61.3 | 59.7 | 58.7 | 60.1 | 58.0 |
 | psr_10m_db, after | 60.5 | 55.9 | 56.7 | 61.3 | 59.7 | 58.7 | 60.1 | 58.0 |
+| psr_10m_db, drain piece | 60.4 | 55.6 | 56.4 | 61.1 | 59.4 | 58.5 | 59.9 | 57.7 |
 | vmid_psr_100k_db, before | 38.4 | 34.7 | 34.1 | 39.5 | 37.4 | 36.3 | 36.9 | 34.4 |
 | vmid_psr_100k_db, after | 38.2 | 34.6 | 33.9 | 39.2 | 37.2 | 36.1 | 36.6 | 34.2 |
+| vmid_psr_100k_db, drain piece | 38.0 | 34.5 | 33.7 | 38.9 | 37.0 | 35.9 | 36.4 | 34.1 |
 | xy_psr_100k_db, after | 29.5 | 32.6 | 30.5 | 32.1 | 33.1 | 29.4 | 30.8 | 31.8 |
+| xy_psr_100k_db, drain piece | 38.0 | 38.5 | 37.8 | 39.3 | 39.7 | 37.3 | 38.4 | 38.7 |
 | n1_psr_100k_db, after | 34.4 | 34.8 | 33.6 | 36.5 | 36.4 | 32.9 | 35.3 | 34.7 |
+| n1_psr_100k_db, drain piece | 39.7 | 37.0 | 37.3 | 39.8 | 39.0 | 37.7 | 39.2 | 37.9 |
 | vc_psr_100k_db, after | 53.5 | 47.8 | 52.6 | 72.1 | 56.6 | 57.9 | 58.6 | 50.5 |
+| vc_psr_100k_db, drain piece | 55.3 | 46.3 | 47.4 | 60.3 | 53.0 | 52.9 | 53.9 | 47.2 |
 | tuning_ratio, before | 8.06 | 7.81 | 8.13 | 7.84 | 7.83 | 8.00 | 8.04 | 8.00 |
 | tuning_ratio, after | 8.08 | 7.83 | 8.14 | 7.86 | 7.85 | 8.01 | 8.06 | 8.01 |
 | peaking_db (worst code), before | 0.14 | 0.00 | 0.14 | 0.00 | 0.00 | 0.08 | 0.13 | 0.08 |
@@ -118,22 +126,28 @@ the conveyor, at N1 and at VC, at code 0, which the psr bench prints since this 
 | fc_error_pct (worst code), after | 18.15 | 23.83 | 41.13 | 28.09 | 5.11 | 2.92 | 2.59 | 31.94 |
 
 The extraction costs 4 to 6 dB of rejection at 100 kHz against the schematic table, and the three
-crossings that are cold or hot at 1.62 V with low passives are the worst. With the change every
-crossing meets the specification's 40 dB at vin_ofs = 0, but slow_fast_passives keeps only 0.1 dB
-there, and the crossings under 43 dB stay under the plan. The response figures barely move.
+crossings that are cold or hot at 1.62 V with low passives are the worst. At commit 5d569c3
+slow_fast_passives kept only 0.1 dB over the specification's 40 dB. With the drain piece on every P
+unit of the conveyor the least is 45.7 dB, at slow_fast_passives, and every crossing clears the
+plan's 43 dB. The rejection at X less Y rose by 6 to 9 dB, and psr_10m moved by less than 0.4 dB.
 
-The crossings within 2 dB of the limit, slow_fast_passives and fast_cold_low_supply, are judged in
-CI by signoff/olpf_crossings.toml at vin_ofs = -50, 0 and +50 mV. fast_hot_low_supply reads 42.0 dB
-and is not in that configuration, since each corner there adds eight whole-IP AC runs to CI.
+The crossings that were within 2 dB of the limit before the drain piece, slow_fast_passives and
+fast_cold_low_supply, are judged in CI by signoff/olpf_crossings.toml, every row at vin_ofs = -50, 0
+and +50 mV, which makes twelve runs of about a minute each. fast_hot_low_supply now reads 46.5 dB and
+is not in that configuration, since each corner there adds six whole-IP AC runs to CI.
 
-The input end at +50 mV is worse. `signoff run signoff/olpf_crossings.toml -j 2` on this branch
-(commit 6904d51) gives, at code 0:
+The input end at +50 mV is the worst. `signoff run signoff/olpf_crossings.toml -j 2` gives, at
+code 0:
 
-| corner | psr_100k_db at -50 mV | at 0 | at +50 mV | psr_10m_db | peaking_db | tuning_ratio |
-|---|---|---|---|---|---|---|
-| slow_fast_passives | 40.8 | 40.1 | 38.6 | 56.7 | 0.17 | 8.14 |
-| fast_cold_low_supply | 41.8 | 41.5 | 40.9 | 58.0 | 0.08 | 8.01 |
+| commit | corner | psr_100k_db at -50 mV | at 0 | at +50 mV | psr_10m_db | peaking_db | tuning_ratio |
+|---|---|---|---|---|---|---|---|
+| 6904d51 | slow_fast_passives | 40.8 | 40.1 | 38.6 | 56.7 | 0.17 | 8.14 |
+| 6904d51 | fast_cold_low_supply | 41.8 | 41.5 | 40.9 | 58.0 | 0.08 | 8.01 |
+| e8d6524 | slow_fast_passives | 46.0 | 45.7 | 44.5 | 56.4 | 0.18 | 8.09 |
+| e8d6524 | fast_cold_low_supply | 46.7 | 46.5 | 46.2 | 57.7 | 0.09 | 7.98 |
 
-So psr_100k misses at slow_fast_passives and +50 mV by 1.4 dB, and the row stands in the pending
-list. Every other row of that configuration is met, and the phase at each code's corner lies
-between -103.5 and -96.6 deg.
+At commit 6904d51 psr_100k missed at slow_fast_passives and +50 mV by 1.4 dB. With the drain piece
+the least is 44.5 dB there, over the plan's 43 dB, and every row of that configuration is met. The
+psr_10m, peaking and tuning_ratio columns of commit e8d6524 give the worst over the three input points,
+and the phase
+at each code's corner lies between -103.3 and -96.2 deg.
