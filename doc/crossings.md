@@ -147,7 +147,7 @@ code 0:
 | e8d6524 | fast_cold_low_supply | 46.7 | 46.5 | 46.2 | 57.7 | 0.09 | 7.98 |
 
 At commit 6904d51 psr_100k missed at slow_fast_passives and +50 mV by 1.4 dB. With the drain piece
-the least is 44.5 dB there, over the plan's 43 dB, and every row of that configuration is met. The
-psr_10m, peaking and tuning_ratio columns of commit e8d6524 give the worst over the three input points,
-and the phase
-at each code's corner lies between -103.3 and -96.2 deg.
+the least is 44.5 dB there, over the plan's 43 dB, and the configuration reads SIGNOFF PASS with
+the row off the pending list (commit 3a2beff). The psr_10m, peaking and tuning_ratio columns of
+commit e8d6524 give the worst over the three input points, and the phase at each code's corner lies
+between -103.3 and -96.2 deg.

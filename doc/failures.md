@@ -299,16 +299,15 @@ of the slow_fast_passives psr run of `make crossings`, code 0 at 100 kHz, edited
   (its devices are split into fingers, and the change removes twelve of them), within the 13% that
   a sigma from 30 samples carries. This is not proven, and the row keeps only 0.14 mV.
 
-After attempt 11 the row held at every crossing at vin_ofs = 0, but not at the input's upper end: at +50 mV
-slow_fast_passives reads 38.6 dB (`signoff run signoff/olpf_crossings.toml -j 2`), where Y sits
-higher and the n-side level shift has less room. The plan's 43 dB is not reached at the three cold
-or hot low-supply crossings with low passives. At the CI corners the change raised psr_100k from
-42.57 to 44.7 dB at tt, from 44.22 to 46.3 dB at slow and from 40.20 to 42.2 dB at fast
-(`signoff sim signoff/olpf.toml psr --corner tt,slow,fast --at vin_ofs=0`, this branch). What remains is the n-side level shift itself: the P units
-into ngate and phigh couple VDD through their drain junctions and pbias overlap, ngate keeps 10 fF
-of wiring to VDD, and X still moves by -30.5 dB at slow_fast_passives. Closing it needs a change to
-the conveyor's level shift (for example P units that reach ngate through a cascode, which costs
-headroom at slow), not a change of the wiring.
+After attempt 11 the row held at every crossing at vin_ofs = 0, but not at the input's upper end:
+at +50 mV slow_fast_passives read 38.6 dB (`signoff run signoff/olpf_crossings.toml -j 2`, commit
+6904d51), where Y sits higher and the n-side level shift has less room. The plan's 43 dB was not
+reached at the three cold or hot low-supply crossings with low passives. At the CI corners the change
+raised psr_100k from 42.57 to 44.7 dB at tt, from 44.22 to 46.3 dB at slow and from 40.20 to
+42.2 dB at fast (`signoff sim signoff/olpf.toml psr --corner tt,slow,fast --at vin_ofs=0`, commit
+5d569c3). What remained was the n-side level shift itself. The P units into ngate and phigh couple
+VDD through their drain junctions and pbias overlap, ngate keeps 10 fF of wiring to VDD, and X
+still moved by -30.5 dB at slow_fast_passives.
 
 The entries below use the conveyor bench of the finding above at slow_fast_passives, with Y at
 VDD/2 + 50 mV, where X reads -34.0 dB at 100 kHz. In that bench the four chain units and the xfng
@@ -317,9 +316,9 @@ units carry most of what remains. Held at AC ground, ngate gives -44.5 dB and ph
 cascode between those units and ngate does not fit, since ngate sits 248 mV under VDD there and
 the ccii_headroom row needs 4 UT plus 100 mV across each device.
 
-- **Attempt 12 (dropped): a short drain piece on the level-shift units.** The top piece of each
-  P unit held its drain at ngate only about 4 UT over its saturation, so its channel charge put
-  8.4 fF of pbias into ngate besides its junction. Each unit into ngate and phigh got a third
+- **Attempt 12 (dropped): a short drain piece on the level-shift units.** With 248 mV across
+  each unit, the top piece of a unit into ngate sat near the edge of saturation, and its channel
+  charge put 8.4 fF of pbias into ngate besides its junction. Each unit into ngate and phigh got a third
   piece at its drain, sharing its gate. At 13/1 X read -37.2 dB, at 4/1 -40.2 dB, at 2/0.5
   -40.7 dB, and at 2/0.15 and 1/0.15 the piece no longer saturates (-33.6 dB). With 2/0.5 on the
   eleven units into ngate and phigh X reads -45.3 dB, and psr_100k 43.6 dB at slow_fast_passives
@@ -329,9 +328,10 @@ the ccii_headroom row needs 4 UT plus 100 mV across each device.
   tt,slow,fast`), against 0.74 mV before.
 - **Attempt 13 (kept): the drain piece on every P unit.** All 29 P units of the conveyor, the
   pbias diode units included, carry the same 2/0.5 drain piece, so the unit ratios hold again.
-  At slow_fast_passives the piece keeps 105 mV across it (4 UT is 80 mV) and the long pieces
-  stay in saturation as well. In the same ccii_dc command V_XY reads -0.43 to -1.71 mV, the Z copy
-  error at most 1.84 nA and alpha at most 0.14%, ccii_headroom 118.7 mV at slow, and offset_sigma
+  In the conveyor bench of attempt 12 the drain piece into ngate keeps 105 mV across it (4 UT is
+  80 mV), and the long pieces stay in saturation as well. In the same ccii_dc command V_XY reads
+  -0.43 to -1.71 mV (0.74 mV before), the Z copy error at most 1.84 nA (0.71 nA before, against the
+  project's 3 nA) and alpha at most 0.14%, ccii_headroom 118.7 mV at slow, and offset_sigma
   2.15 mV at tt (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`). The new
   extraction put cl_fixed_unit at -0.056 pF, so the C_L fixed-unit trim went from 0.32 to 0.26 pF,
   which reads +0.0055 pF and inductor_phase 90.07 to 93.28 deg (`signoff run
