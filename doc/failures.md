@@ -339,3 +339,90 @@ whose log grid interpolates.
   branch, which depends on NB alone. FOLLOW then reaches VOUT about 170 us after VOUT has come up,
   and the same bench reads a k ratio error of 12.7% and a DC error of 0.14 mV at slow, +50 mV
   (a copy of the settle bench with FOLLOW saved, `--corner slow --at vin_ofs=0.05`).
+
+## Supply rejection at the crossings
+
+On the extracted core psr_100k missed at the cold crossings with low passives: 38.0 dB at ss,
+1.62 V, -40 C and 39.1 dB at ff, 1.62 V, -40 C, both at code 0 (crossings note, section Rejection
+and response on the extracted core). The what-if figures below come from plain ngspice on the deck
+of the slow_fast_passives psr run of `make crossings`, code 0 at 100 kHz, edited as each entry says.
+
+- **Finding the path.** A superposition run fed every VDD connection of the IP through a zero-volt
+  source of its own group and gave one group at a time the AC drive. The parts add up to the whole
+  (-38.00 dB), and no group dominates: the P units on pbias with their wiring, the conveyor's p
+  mirrors with pcas, and the bias cell each give about -44 dB, and the rest stays under -51 dB. N1
+  carries -31 dB and VC only -70 dB, and V(N1)/V(VOUT) is -0.46 - 2.2j, the ratio that a source in
+  series with the inductor gives. The conveyor alone (schematic, Y, VOUT and both Z ports held, X
+  loaded by olpf_r1) moves X by -47.5 dB at 1 kHz and -34.5 dB at 100 kHz, rising with frequency, so
+  the main path is capacitance from VDD into the n-side level shift of the conveyor, which moves
+  X against Y. Holding ngate to AC ground in that bench takes X down to -42.8 dB.
+- **Attempt 8 (what-if, dropped): layout alone.** Removing every extracted capacitor of one net
+  gains 1.24 dB on pbias, 0.79 dB on ngate, 0.65 dB on VC, 0.39 dB on N1 and 0.33 dB on phigh, and
+  under 0.35 dB on any other of the 36 largest nets. All five nets together read 41.46 dB, so no
+  layout change reaches the 43 dB of the plan.
+- **Attempt 9 (what-if, dropped): bias lines and decaps.** NB or PB held quiet at their consumers
+  gains 0.25 and 0.09 dB, and pbias held on VDD 1.84 dB. A decap of 5 pF from pbias to VDD gains
+  0.2 dB, 2 pF from pcas to VDD loses 0.1 dB and 1 pF from dp to VDD gains 0.9 dB. 2 pF from tp to
+  VDD gains 2.4 dB, but it slows the Z- copy as in attempt 3 above. None was kept.
+- **Attempt 10 (kept): the fold diodes' wells and the follower cascode.** xfn and xfng had their
+  wells on VDD while their sources sit on foldn and ngate, so the supply moved their thresholds and
+  reached ngate through their junctions. xnk, the follower cascode, has its drain on VDD, and its
+  160 um of gate-drain overlap put about 14 fF of the 24 fF from VDD into ngate. Holding those
+  three devices' VDD quiet in the what-if deck read 40.21 dB. Fix: the wells of xfn and xfng on
+  their sources (same density and body tie, so foldn still sits at ngate), and xnk at half its width,
+  which leaves nyd about 14 mV under X. psr_100k read 39.7 dB at slow_fast_passives and 41.1 dB at
+  fast_cold_low_supply (`signoff sim sweeps/crossings.toml psr --corner CORNER`, extracted core).
+- **Attempt 11 (kept): xnk at a quarter width.** The conveyor bench at slow_fast_passives put X at
+  -36.2 dB with xnk at 80 um and -36.7 dB at 40 um, and ccii_dc at tt, slow and fast kept V_XY
+  within 0.74 mV and the Z copy errors within 0.71 nA over the input DC range. Fix: xnk at 40 um,
+  nyd about 30 mV under X. The new extraction put the fixed unit's excess at +0.088 pF
+  (cl_fixed_unit), so the C_L fixed-unit trim went from 0.23 to 0.32 pF, which reads -0.005 pF and
+  inductor_phase at most 93.61 deg (`signoff run signoff/olpf_core.toml`, SIGNOFF PASS). psr_100k
+  reads 40.1 dB at slow_fast_passives and 41.5 dB at fast_cold_low_supply, and at least 42.0 dB at
+  the other crossings (crossings note). The offset row reads 2.36 mV sigma at tt on the extracted
+  core (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`), against 2.09 mV for commit
+  5758632 in the same command. On the schematic it reads 1.94 mV with xnk at 40 um and 1.93 mV at
+  80 um, as before the change, so we take the rise as a new draw of the extracted core's mismatch
+  (its devices are split into fingers, and the change removes twelve of them), within the 13% that
+  a sigma from 30 samples carries. This is not proven, and the row keeps only 0.14 mV.
+
+After attempt 11 the row held at every crossing at vin_ofs = 0, but not at the input's upper end:
+at +50 mV slow_fast_passives read 38.6 dB (`signoff run signoff/olpf_crossings.toml -j 2`, commit
+6904d51), where Y sits higher and the n-side level shift has less room. The plan's 43 dB was not
+reached at the three cold or hot low-supply crossings with low passives. At the CI corners the change
+raised psr_100k from 42.57 to 44.7 dB at tt, from 44.22 to 46.3 dB at slow and from 40.20 to
+42.2 dB at fast (`signoff sim signoff/olpf.toml psr --corner tt,slow,fast --at vin_ofs=0`, commit
+5d569c3). What remained was the n-side level shift itself. The P units into ngate and phigh couple
+VDD through their drain junctions and pbias overlap, ngate keeps 10 fF of wiring to VDD, and X
+still moved by -30.5 dB at slow_fast_passives.
+
+The entries below use the conveyor bench of the finding above at slow_fast_passives, with Y at
+VDD/2 + 50 mV, where X reads -34.0 dB at 100 kHz. In that bench the four chain units and the xfng
+unit into ngate, replaced by an ideal current of the same value, take X to -42.6 dB, so those
+units carry most of what remains. Held at AC ground, ngate gives -44.5 dB and phigh -36.3 dB. A
+cascode between those units and ngate does not fit, since ngate sits 248 mV under VDD there and
+the ccii_headroom row needs 4 UT plus 100 mV across each device.
+
+- **Attempt 12 (dropped): a short drain piece on the level-shift units.** With 248 mV across
+  each unit, the top piece of a unit into ngate sat near the edge of saturation, and its channel
+  charge put 8.4 fF of pbias into ngate besides its junction. Each unit into ngate and phigh got a third
+  piece at its drain, sharing its gate. At 13/1 X read -37.2 dB, at 4/1 -40.2 dB, at 2/0.5
+  -40.7 dB, and at 2/0.15 and 1/0.15 the piece no longer saturates (-33.6 dB). With 2/0.5 on the
+  eleven units into ngate and phigh X reads -45.3 dB, and psr_100k 43.6 dB at slow_fast_passives
+  and +50 mV (`signoff sim signoff/olpf_crossings.toml psr --corner slow_fast_passives --at
+  vin_ofs=0.05`). The piece costs those units about 1% of their current against the others, so
+  V_XY moved to -2.50 mV at fast and +50 mV (`signoff sim signoff/olpf.toml ccii_dc --corner
+  tt,slow,fast`), against 0.74 mV before.
+- **Attempt 13 (kept): the drain piece on every P unit.** All 29 P units of the conveyor, the
+  pbias diode units included, carry the same 2/0.5 drain piece, so the unit ratios hold again.
+  In the conveyor bench of attempt 12 the drain piece into ngate keeps 105 mV across it (4 UT is
+  80 mV), and the long pieces stay in saturation as well. In the same ccii_dc command V_XY reads
+  -0.43 to -1.71 mV (0.74 mV before), the Z copy error at most 1.84 nA (0.71 nA before, against the
+  project's 3 nA) and alpha at most 0.14%, ccii_headroom 118.7 mV at slow, and offset_sigma
+  2.15 mV at tt (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`). The new
+  extraction put cl_fixed_unit at -0.056 pF, so the C_L fixed-unit trim went from 0.32 to 0.26 pF,
+  which reads +0.0055 pF and inductor_phase 90.07 to 93.28 deg (`signoff run
+  signoff/olpf_core.toml`, SIGNOFF PASS). psr_100k reads at least 45.7 dB at every crossing at
+  vin_ofs = 0, and 49.7, 53.3 and 46.3 dB at tt, slow and fast (`signoff sim signoff/olpf.toml psr
+  response --corner tt,slow,fast --at vin_ofs=0 -j 2`, commit e8d6524). The crossings note gives
+  the input ends.
