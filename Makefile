@@ -79,6 +79,7 @@ datasheet: build layout layout_plot
 	$(call datasheet_sim,ac,response psr --corner tt$(comma)slow$(comma)fast --at vin_ofs=0)
 	$(call datasheet_sim,step,settle_step --corner tt$(comma)slow$(comma)fast --at vin_ofs=-0.05$(comma)0.05)
 	$(call datasheet_sim,signal,settle_step_signal --corner tt)
+	$(call datasheet_sim,step_mismatch,settle_step --corner tt --samples 10 --at vin_ofs=-0.05$(comma)0.05)
 	$(call datasheet_sim,offset,offset --corner tt --samples 30)
 	$(call datasheet_sim,tt,supply settle_clkstop --corner tt --samples 0)
 	$(call datasheet_sim,model,model --corner tt$(comma)slow$(comma)fast)
