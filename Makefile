@@ -63,8 +63,8 @@ DATASHEET_SIM := signoff sim $(DATASHEET_CONFIG) -j 3
 comma := ,
 
 # The command is kept beside its runs, since signoff empties the folder when it starts. signoff sim
-# exits non-zero when a row misses, and the datasheet shows misses too (psr_100k at fast, and
-# corner_accuracy away from tt), so its status is not used. The generator fails instead on any
+# exits non-zero when a row misses, and the datasheet shows misses too (corner_accuracy away from
+# tt, where the row does not apply), so its status is not used. The generator fails instead on any
 # missing figure or curve and on any error line in a run's log.
 define datasheet_sim
 	-$(DATASHEET_SIM) $(2) --out $(DATASHEET_RUNS)/$(1)
