@@ -95,7 +95,9 @@ end
 * START-UP
 * The final value is VOUT just before the first step. Start-up ends when VOUT last leaves 1 mV of
 * it. VOUT must then stay inside for the last 100 us of the window, and move by less than 0.5 mV
-* over it, or a slow drift would pass for a settled output.
+* over it, or a slow drift would pass for a settled output. An unsettled start-up prints no figure,
+* so its row fails for want of a value, and the code figures below are still printed for the rows
+* that read them.
 let v90 = 0.9 * vdd_end
 meas tran t90 when v(vdd)=$&v90 rise=1
 let t_final = t_ready - 20u
@@ -107,10 +109,10 @@ let outside = (abs(v(vout) - vout_final) gt 1m) * (time lt t_ready)
 let t_left = vecmax(outside * time)
 let ip_startup_us = 1e6 * (t_left - t90)
 if t_left > t_guard_end
-  echo "ERROR: VOUT has not settled 100 us before the first step"
+  echo "NOTE: VOUT has not settled 100 us before the first step, so no start-up time is printed"
 else
   if abs(vout_guard - vout_final) > 0.5m
-    echo "ERROR: VOUT still drifts before the first step"
+    echo "NOTE: VOUT still drifts before the first step, so no start-up time is printed"
   else
     print ip_startup_us
   end

@@ -293,10 +293,19 @@ whose log grid interpolates.
   ends a switch parts the stack from ARMED, and only then does the last inverter latch ARMED low.
   psr_100k reads 40.20 dB and vmid_rejection 34.98 dB at fast, and bias_startup 16.7 us at slow
   (`signoff sim signoff/olpf.toml psr --corner fast` and `startup --corner slow`, this branch). At tt
-  bias_startup still reads 48.5 us against 8.9 us before the latch, so the end of the fast charge
-  still disturbs the Ib copy there, and this is not yet traced. The second part lies in the
+  bias_startup still reads 48.5 us against 8.9 us before the latch. Traced on the tt run's deck with
+  ARMED, CHARGE and the Ib copy saved: Ib is within 5% at about 24 us, and the figure comes from the
+  end of the fast charge at 59.4 us, when ARMED is latched low and the Ib copy dips by more than 5%
+  for under 1 us (2.6% in a rerun with a coarser time step). The dip is left in and the row, which
+  counts it, is met. The second part lies in the
   CCII and is still open, so the whole-IP start-up at slow is unchanged by the fast charge (382 us
   without it, 389 us with it, from the settle bench at slow and +50 mV).
+- **The planted reversed code bus was no longer caught.** Under the fault, code 1 applies the bank of
+  code 4, and at slow VOUT had not settled 100 us before the first step. The settle bench then printed
+  an ERROR line, which voided the whole run, so the k ratio of 60% that would have failed
+  code_through_logic was never read and signoff counted no catch (CI run on a clean clone of 7e524d6).
+  Fix: an unsettled start-up prints no start-up time and a plain note instead. ip_startup then fails
+  for want of a value, while the code figures of the same run stay readable.
 - **The bias start-up bench loaded NB and PB with one probe device.** In the IP every gate of the
   CCII, the OTA and the mid-rail buffer hangs on them, so the bench read the start-up of a lighter bias
   than the one built. Fix: each ramp starts a whole olpf_analog at code 0. settle_us at slow went from
