@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan went through two reviews before design work, each working concrete cases by hand against
-the requirements. One more case came out of simulation when the first circuits were joined. Each case
-is kept below with its severity, the fix, and the test or run that covers it. Rows are those of
-``signoff/olpf.toml``, and own tests are named as ``make test`` prints them.
+the requirements. One more case came out of simulation when the first circuits were joined, and the
+first cut, the drawn core and revisions 2 and 3 of the plan were reviewed again. Each case is kept
+below with its severity, the fix, and the test or run that covers it. Rows are those of
+``signoff/olpf.toml`` unless another configuration is named, and own tests are named as ``make
+test`` prints them. Figures named "CI run" come from the CI run on a clean clone of commit 942851d.
 
 First review
 ------------
@@ -25,8 +27,8 @@ First review
      - Input DC narrowed to VDD/2 +/- 50 mV. The translinear loop uses nfet_01v8_lvt and pfet_01v8_lvt
        in weak inversion.
      - Row ``ccii_headroom`` (least VDS - 4 UT over Y = VDD/2 +/- 0.1 V, at least 100 mV at the slow
-       corner, 118.5 mV). At ss with low passives it read 92.9 mV, and 110.9 mV once the n
-       level-shift chain was widened (crossings note).
+       corner, 118.7 mV in the CI run). At ss with low passives it read 92.9 mV on the schematic, and
+       110.9 mV once the n level-shift chain was widened (crossings note, block benches).
        Rows ``peaking`` and ``dc_tracking`` at vin_ofs = +/-50 mV.
    * - 2
      - Regular-Vt bank switches below threshold near mid-rail at slow, so a group takes tens of us
@@ -50,8 +52,8 @@ First review
        VC and VOUT carried in the schematic as an estimate. In simulation the bias current moved
        25%/V and the OTA input pair coupled 12 fF from VDD into VC, so the bias multiplier and the
        OTA input pair were cascoded, and the CCII fold and reference were tied off VDD.
-     - Rows ``psr_100k`` and ``vmid_rejection`` at every corner, on the schematic core until the core
-       is drawn (see second review, case 1).
+     - Rows ``psr_100k`` and ``vmid_rejection`` at every corner on the extracted core (see second
+       review, case 1, and finding 26).
    * - 5
      - Code 0 lands 11% low when the node parasitics add to the bank.
      - serious
@@ -177,8 +179,9 @@ review's. Findings 24 and 25 came out of drawing the core.
      - serious
      - R_z in series with every C_L unit cancels the loop delay, and the Z+ copy and OTA mirrors are
        sized for matching.
-     - Row ``offset_sigma`` at tt, 1.59 mV on the extracted core (1.94 mV on the schematic). 30-sample runs at slow and fast outside CI,
-       1.72 mV and 2.14 mV on the schematic (datasheet).
+     - Row ``offset_sigma`` at tt, 2.23 mV on the extracted core in the CI run. 30-sample runs on the
+       schematic at commit 84307c9, outside CI: 1.94, 1.72 and 2.14 mV at tt, slow and fast
+       (datasheet).
    * - 14
      - The offset needs about 0.6 us of Z+ delay with the landed device types.
      - serious
@@ -189,7 +192,9 @@ review's. Findings 24 and 25 came out of drawing the core.
        over the crossings.
      - serious
      - Delay held near 0.5 us, where the residual stays within the budget.
-     - Response at every crossing (crossings note), peaking at most 0.072 dB and tuning ratio at least 7.99 on the schematic.
+     - Response on the extracted core at every crossing (crossings note, commit 5d569c3): peaking at
+       most 0.16 dB and tuning ratio at least 7.83. Configuration ``signoff/olpf_crossings.toml`` at
+       the two worst crossings in CI.
    * - 16
      - R_z in the shared bank cell would cost about 30 dB of rejection at 10 MHz in C_S.
      - serious
@@ -214,18 +219,22 @@ review's. Findings 24 and 25 came out of drawing the core.
    * - 20
      - Supply rejection at 100 kHz misses at cold, low-supply crossings.
      - serious
-     - The weak-inversion OTA load keeps the input cascode out of triode when cold (44.4 and 45.9 dB there on the schematic). On the extracted core, rail shields keep the supply-side tracks off the substrate and off VC (finding 24).
-     - psr at those crossings (crossings note), and row ``psr_100k`` on the extracted core, 40.20 dB at fast.
+     - The weak-inversion OTA load keeps the input cascode out of triode when cold (44.4 and 45.9 dB
+       there on the schematic). On the extracted core, rail shields keep the supply-side tracks off
+       the substrate and off VC (finding 24), and finding 26 closes the rest.
+     - psr at every crossing on the extracted core (crossings note), configuration
+       ``signoff/olpf_crossings.toml``, and row ``psr_100k`` (47.7 dB at fast in the CI run).
    * - 21
      - CI peaked at 17.8 GB of RAM on 8 cores, because each eight-IP AC run held about 2.2 GB.
      - serious
      - The AC benches step one IP through the codes with ``alterparam`` (0.29 GB a run).
-     - CI's measured peak, 3.8 GB in 834 s on 8 cores, in the README.
+     - CI's measured peak, 5.2 GiB in 1106 s (18.4 minutes) on 8 cores, in the README.
    * - 22
      - VOUT - VIN read 21 mV sigma from the OTA output mirrors.
      - minor
      - OTA output mirrors sized for matching once their delay is cancelled.
-     - Offset bench figure ``vout_vin_mv``, 6.92 mV on the schematic and 9.13 mV on the extracted core at tt, over the 8 mV plan (datasheet).
+     - Offset bench figure ``vout_vin_mv``, 8.48 mV on the extracted core at tt (``make datasheet`` at
+       commit 0959384), against the plan's 9 mV of revision 3 (datasheet).
    * - 23
      - vmid_loop copied the wiring of olpf_analog and drifted (C_S trim 1.5 against 1.1 pF).
      - minor
@@ -239,13 +248,150 @@ review's. Findings 24 and 25 came out of drawing the core.
      - A VDD shield beyond the last supply-side track and a VSS shield under the first VSS-side track
        of every channel and column. VDD reaches N1, VC and VOUT through 4.1, 2.5 and 1.7 fF. The 58
        P units on pbias are contacted on top only, inside their well, and four lvt gates from pbias
-       to VDD hold it on the supply against the 135 fF that it keeps to VSS.
-     - Row ``psr_100k`` on the extracted core, 40.20 dB at fast (39.78 dB before the pbias decaps,
-       see the design failures note). A trial that moved the VDD tracks next to N1, VC and VOUT moved
-       the row, which shows that the whole-IP benches simulate the extraction.
+       to VDD hold it on the supply against the 146 fF that it keeps to VSS (extraction of
+       ``make datasheet`` at commit 0959384).
+     - Row ``psr_100k`` on the extracted core, 40.20 dB at fast at commit d898f45 (39.78 dB before
+       the pbias decaps, see the design failures note). A trial that moved the VDD tracks next to
+       N1, VC and VOUT moved the row, which shows that the whole-IP benches simulate the extraction.
    * - 25
      - Magic extracts metal4 over metal3 under every MIM top plate, about 0.58 pF a unit (4.6%), which
        looks like double counting of the MIM's own area.
      - minor
      - None. The extraction is taken as it stands, and the fixed-unit trim and R_z come from it.
      - Row ``cl_fixed_unit`` of the core configuration, and ``tuning_ratio`` on the extracted core.
+
+Review of the drawn core and of revision 3
+------------------------------------------
+
+The drawn core was reviewed against a clean-clone CI run of commit 5758632 and against response and
+rejection runs with the extracted core at eight further crossings. Revision 3 of the plan was then
+reviewed by arithmetic. Findings 26 to 33 are the first review's and 34 to 41 the second's. The
+stopband (27, 39) and the trim (34, 35, 40) change the core again and are not built yet. They stand
+in ``signoff/pending`` under keys without a colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - psr_100k missed at the cold, low-supply crossings on the extracted core: 38.0 dB at ss, 1.62 V,
+       -40 C with low passives and 39.1 dB at ff, 1.62 V, -40 C with low passives.
+     - serious
+     - The dominant path was the CCII's X-to-Y voltage moving with VDD through its n-side level
+       shift, a source in series with the inductor. Every P unit of the conveyor ends in a 2/0.5
+       drain piece that saturates and shields the long pieces from VDD, and the wells of the fold
+       diodes sit on their sources (design failures note, section Supply rejection at the crossings,
+       attempts 8 to 13).
+     - Configuration ``signoff/olpf_crossings.toml`` (response and psr at the worst crossings, psr at
+       vin_ofs = -50, 0 and +50 mV), row ``psr_100k_input_ends`` at slow, and the crossings note on
+       the extracted core. The least psr_100k over the eight crossings
+       is 45.7 dB at vin_ofs = 0 (``signoff sim sweeps/crossings.toml psr`` at commit e8d6524).
+   * - 27
+     - The Z- delay puts C_b = tau / R1eff across the inductor, so the stopband stands up to 27 dB
+       over the ideal second order.
+     - serious
+     - Not built yet. Z- gets a fast path of its own, with tau_Z- at most 0.15 us at slow.
+     - Pending keys ``stopband_db`` and ``zn_delay_us``.
+   * - 28
+     - code_through_logic read 16.74% at slow and +50 mV, where it was not judged, and the IP was still
+       settling when the first step came.
+     - serious
+     - The code 1 to 2 change kicked VOUT by about 10 mV, and the old deck stepped the input 140 us
+       later. The settle bench now powers up from a 1 us ramp, waits until VOUT has settled, and
+       only then loads the codes. The VMID supply filter gets a fast charge at power-up that the
+       bias ends. The rest of the start-up at slow is the
+       conveyor's internal bias lines charging from unit currents, so the plan's 300 us is missed
+       there while the 1000 us row holds.
+     - Rows ``code_through_logic`` at vin_ofs = -50, 0 and +50 mV, ``ip_startup`` at every corner and
+       ``ip_startup_slow_ramp`` (1 ms ramp, slow). In the CI run: the start-up takes at most 220, 376 and 152 us at tt, slow and fast, and the k ratio errs by at most 0.53%.
+   * - 29
+     - READY stayed high after a CODE change while CLK was stopped.
+     - serious
+     - READY is the registered flag of the sequence ANDed with a comparison of the CODE pins and the
+       applied code, so it falls without a clock edge and rises only after the sequence.
+     - Row ``logic_bench``: the self-checking testbench changes CODE with CLK stopped and checks that
+       READY is low before any edge, and runs a controller that clocks only until READY. The RTL
+       before the change fails it.
+   * - 30
+     - Benches held ports where they never sit: the bias start-up bench loaded NB and PB with one
+       device, ccii_dc held ZP at VDD/2 + vin_ofs, ccii_headroom held ZN at VDD/2, and psr was judged
+       at vin_ofs = 0 only.
+     - minor
+     - The start-up bench powers up a whole olpf_analog on each ramp. ccii_dc holds ZP at VMID,
+       ccii_headroom lets ZN follow Y, and psr is judged at the input ends at slow and at the
+       crossings.
+     - Rows ``bias_startup``, ``ccii_copy_error``, ``ccii_headroom``, ``psr_100k_input_ends``.
+   * - 31
+     - The flow's fast corners stop at 1.95 V, below the 1.98 V top of the supply range.
+     - minor
+     - The kit's sky130_fd_sc_hd Liberty stops at 1.95 V. The README states that the 1.95 V views
+       stand in, with the hold slack at 1.65, 1.76 and 1.95 V.
+     - Rows ``logic_setup`` and ``logic_hold``.
+   * - 32
+     - The record had gone stale (offset, R_z ratio, a row name, the pbias capacitance, crossings of
+       changed cells, antennas, set-up paths).
+     - minor
+     - Every figure in this note, the datasheet and the README was brought to the run that made it.
+       signoff's DRC checks no antenna rules, which the README and the datasheet now say. The set-up
+       script takes its Python packages from apt where pip is refused and names no machine path.
+     - The CI run named in the README.
+   * - 33
+     - A code change kicked VOUT by 41 to 46 mV, since the off groups of C_S waited at VMID.
+     - minor
+     - olpf_follow, a cascoded five-transistor follower of VOUT, drives the HOLDV of the C_S bank.
+     - Rows ``code_step`` (0 to 7 and 7 to 0 at vin_ofs = +/-50 mV, CLK stopped after READY) and
+       ``follow_phase_margin``. In the CI run the step is at most
+       1.25 mV and the phase margin at least 69.7 deg.
+   * - 34
+     - A trim that scales Rb undoes the delay cancellation.
+     - serious
+     - Not built yet. A trial of both ways of the plan at the two worst crossings decides.
+     - Pending key ``trim``.
+   * - 35
+     - A one-point trim cannot hold 4% over temperature.
+     - serious
+     - Not built yet. TRIM[4:0], picked at 27 C and 1.8 V, judged at the corner.
+     - Pending key ``trim``.
+   * - 36
+     - The follower cannot track in-band signal.
+     - serious
+     - The step-free change is promised at DC only. The datasheet gives the step with a 10 kHz,
+       100 mVpp input and CLK at 1 MHz.
+     - Bench ``settle_step_signal`` of ``make datasheet``. At tt the 0 to 7 change moved VOUT by
+       -20.5 mV against 7/8 of the held groups' lag, -20.5 mV (commit 0959384).
+   * - 37
+     - A fourth corner in the main configuration, and revision 3 as planned, would take CI to 33 to
+       55 minutes.
+     - serious
+     - Crossings in their own configuration with the AC benches only, one whole-IP transient per
+       corner and input level, the 1 ms ramp at slow only.
+     - CI's time and peak memory in the README. 1106 s and 5.2 GiB for the three configurations.
+   * - 38
+     - The C_L groups carry the OTA offset into a code step.
+     - minor
+     - Budgeted with the follower's offset at 4 mV sigma at tt.
+     - Ten mismatch samples of settle_step at tt (datasheet). The 0 to 7 step reads 1.95 mV sigma at both input
+       ends (commit 0959384).
+   * - 39
+     - A fast Z- path breaks the 8 mV plan of VOUT - VIN.
+     - minor
+     - Not built yet, with the stopband. VOUT - VIN planned at 9 mV sigma.
+     - Pending key ``zn_delay_us``; offset bench figure ``vout_vin_mv``.
+   * - 40
+     - Trim switches couple VDD into the resistor strings.
+     - minor
+     - Not built yet, with the trim.
+     - Pending key ``trim``.
+   * - 41
+     - The follower's input device adds VDD coupling into VOUT.
+     - minor
+     - The input pair's drains are cascoded, so the mirror node that follows VDD stays off the drain
+       of the device on VOUT.
+     - Rows ``psr_100k`` and ``psr_10m`` at every corner. psr_100k is 47.7 dB at fast in the CI run,
+       47.7 dB in ``make datasheet`` at commit 0959384 against 40.8 dB with the follower before the
+       conveyor's drain pieces.

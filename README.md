@@ -48,51 +48,73 @@ olpf_ctrl through the stock OpenROAD flow on sky130hd.
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff` is a sign-off. The table below is `spec/table.md` of
-`signoff run signoff/olpf.toml` in the CI run on a clean clone of commit d898f45, whose last line
-was SIGNOFF PASS. olpf_core is simulated from its Magic extraction (capacitance only) in every
+Only `SIGNOFF PASS` from `signoff` is a sign-off. The tables below are `spec/table.md` of `signoff
+run` in the CI run on a clean clone of commit 942851d, whose last lines were SIGNOFF PASS for all
+three configurations. olpf_core is simulated from its Magic extraction (capacitance only) in every
 whole-IP bench, and the other cells from their schematics. The Status column of signoff reads "on
-the schematic" for every analog row, also where the core is extracted. The same run gave SIGNOFF PASS
-for `signoff/olpf_core.toml` (DRC, LVS, extraction, the core's own rows and its planted fault), and
-`signoff/pending` holds no row. The datasheet (`doc/datasheet.md`) has the corner of every code at
-each corner, the model against the transistors, noise, rejection against frequency, the code-change
-step and the logic's figures.
+the schematic" for every analog row, also where the core is extracted. `signoff/olpf_core.toml`
+judges the drawn core alone (DRC, LVS, extraction, the core's own rows and its planted fault).
+signoff's DRC checks no antenna rules, so the core's antennas are not checked. `signoff/pending`
+holds no row of the specification. It lists the parts of revision 3 of the plan that are not built
+yet (the stopband with a fast Z- path, the code-to-corner trim and the rest of the IP drawn). The
+datasheet (`doc/datasheet.md`) has the corner of every code at each corner, the model against the
+transistors, noise, rejection against frequency, start-up, the code-change step and the logic's
+figures.
+
+`signoff/olpf.toml`, at tt, slow and fast:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.7974 |  | fast | 7.7974 | 8.061 | met on the schematic |
-| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.14595 | dB | slow vin_ofs=0.05 | 0 | 0.14595 | met on the schematic |
-| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 40.196 | dB | fast | 40.196 | 69.399 | met on the schematic |
-| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 58.493 | dB | fast | 58.493 | 68.043 | met on the schematic |
-| stretch goal for the rejection at 10 MHz | at least 50 | 58.493 | dB | fast | 58.493 | 68.043 | met on the schematic (stretch) |
-| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 2.0918 | mV | tt, sigma of 30 samples | 2.0918 | 2.0918 | met on the schematic |
-| settled supply current of the whole IP, taken from a transient | at most 40 | 8.6551 | uA | tt | 8.6551 | 8.6551 | met on the schematic |
-| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 | 0.2271 | % | fast | 0.1581 | 0.2271 | met on the schematic |
-| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 1.4625 | % | tt | 0.04756 | 1.4625 | met on the schematic |
-| whole IP with its logic from power-up: settled \|VOUT - VIN\| at DC, at both ends of the input DC range | at most 5 | 0.465 | mV | fast vin_ofs=0.05 | 0.0168 | 0.465 | met on the schematic |
-| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -99.517 | deg | slow | -99.517 | -86.86 | met on the schematic |
-| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.299 | deg | slow | 87.299 | 92.849 | met on the schematic |
-| bias current within 5% of final after the supply reaches 90%, worst of a 1 us and a 1 ms ramp | at most 100 | 14.113 | us | slow | 5.7652 | 14.113 | met on the schematic |
+| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.794 |  | fast | 7.794 | 8.0425 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.17474 | dB | slow vin_ofs=0.05 | 0 | 0.17474 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 47.696 | dB | fast | 47.696 | 80.072 | met on the schematic |
+| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 58.062 | dB | fast | 58.062 | 67.404 | met on the schematic |
+| stretch goal for the rejection at 10 MHz | at least 50 | 58.062 | dB | fast | 58.062 | 67.404 | met on the schematic (stretch) |
+| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 2.2251 | mV | tt, sigma of 30 samples | 2.2251 | 2.2251 | met on the schematic |
+| settled supply current of the whole IP, taken from a transient | at most 40 | 9.5063 | uA | tt | 9.5063 | 9.5063 | met on the schematic |
+| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 | 0.3746 | % | fast | 0.3558 | 0.3746 | met on the schematic |
+| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 1.7013 | % | tt | 0.19299 | 1.7013 | met on the schematic |
+| whole IP with its logic from power-up: settled \|VOUT - VIN\| at DC, at both ends of the input DC range | at most 5 | 1.624 | mV | fast vin_ofs=0.05 | 0.486 | 1.624 | met on the schematic |
+| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -99.432 | deg | slow | -99.432 | -87.119 | met on the schematic |
+| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.486 | deg | slow | 87.486 | 88.026 | met on the schematic |
+| bias current within 5% of final after the supply reaches 90%, worst of a 1 us and a 1 ms ramp | at most 100 | 47.444 | us | tt | 6.0327 | 47.444 | met on the schematic |
 | failures of the self-checking bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 76.726 | ns | tt | 76.726 | 76.726 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.072 | ns | tt | 0.072 | 0.072 | met |
-| codes 1 and 2 loaded through olpf_ctrl: step-response 50% times in the ratio of k, 3/2 | at most 15 | 8.4382 | % | slow | 0.19524 | 8.4382 | met on the schematic |
-| least \|VDS\| - 4 UT over every non-diode CCII transistor for Y = VDD/2 +/- 0.1 V | at least 100 | 118.55 | mV | slow | 118.55 | 118.55 | met on the schematic |
-| systematic quiescent current of Z+ or Z- with I_X = 0, at the ends of the input DC range | at most 3 | 0.74473 | nA | fast vin_ofs=0.05 | 0.26502 | 0.74473 | met on the schematic |
-| Z- current gain error, \|alpha\|, at 100 Hz | at most 2 | 0.36916 | % | slow | 0.18512 | 0.36916 | met on the schematic |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 6.041 | ns | tt | 6.041 | 6.041 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.086 | ns | tt | 0.086 | 0.086 | met |
+| codes 1 and 2 loaded through olpf_ctrl after start-up: step-response 50% times in the ratio of k, 3/2 | at most 15 | 0.52619 | % | fast vin_ofs=-0.05 | 0.13661 | 0.52619 | met on the schematic |
+| whole IP from a 1 us supply ramp: VOUT within 1 mV of its settled value, from the supply at 90%; plan 300 us | at most 1000 | 375.88 | us | slow vin_ofs=0.05 | 148.17 | 375.88 | met on the schematic |
+| whole IP from a 1 ms supply ramp: VOUT within 1 mV of its settled value, from the supply at 90% | at most 1000 | 225.78 | us | slow ramp=0.001 | 225.78 | 225.78 | met on the schematic |
+| larger VOUT excursion of the 0 to 7 and 7 to 0 changes at DC, CLK stopped after READY; plan 5 mV | at most 10 | 1.255 | mV | fast vin_ofs=0.05 | 0.0771 | 1.255 | met on the schematic |
+| least \|VDS\| - 4 UT over every non-diode CCII transistor for Y = VDD/2 +/- 0.1 V | at least 100 | 118.67 | mV | slow | 118.67 | 118.67 | met on the schematic |
+| systematic quiescent current of Z+ or Z- with I_X = 0, at the ends of the input DC range | at most 3 | 1.8373 | nA | fast vin_ofs=0.05 | 0.078172 | 1.8373 | met on the schematic |
+| Z- current gain error, \|alpha\|, at 100 Hz | at most 2 | 0.13808 | % | slow | 0.023832 | 0.13808 | met on the schematic |
 | worst switch Ron times group capacitance over TOP from 0.6 to 1.1 V | at most 0.5 | 0.29389 | us | slow | 0.039418 | 0.29389 | met on the schematic |
 | worst off-switch leakage into TOP at code 0 | at most 1 | 0.017752 | nA | fast | 0.0094334 | 0.017752 | met on the schematic |
 | systematic quiescent current of either OTA output, held at the ends of the input DC range | at most 3 | 0.32959 | nA | fast vin_ofs=0.05 | 0.038732 | 0.32959 | met on the schematic |
-| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 35.009 | dB | fast | 35.009 | 51.636 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code, at both ends of the input DC range (extracted core) | at least 40 | 53.273 | dB | slow vin_ofs=0.05 | 53.273 | 80.814 | met on the schematic |
+| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 34.617 | dB | fast | 34.617 | 37.958 | met on the schematic |
+| phase margin of the C_S hold-level follower with its real load, codes 0 and 7 | at least 60 | 69.71 | deg | fast | 69.71 | 90.869 | met on the schematic |
+
+`signoff/olpf_crossings.toml`, at ss and ff with 1.62 V, -40 C and low passives, the two worst
+crossings of the ranges for the supply rejection (the other crossings are in `doc/crossings.md`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply to output rejection at 100 kHz, worst code, over the input DC range (extracted core) | at least 40 | 45.711 | dB | slow_fast_passives vin_ofs=0.05 | 45.711 | 74.961 | met on the schematic |
+| supply to output rejection at 10 MHz, worst code, over the input DC range (extracted core) | at least 40 | 56.685 | dB | slow_fast_passives vin_ofs=0.0 | 56.685 | 65.322 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.18603 | dB | slow_fast_passives vin_ofs=0.05 | 0.070074 | 0.18603 | met on the schematic |
+| -3 dB corner at code 0 over the corner at code 7, over the input DC range (extracted core) | at least 7 | 7.9692 |  | fast_cold_low_supply vin_ofs=-0.05 | 7.9692 | 8.0881 | met on the schematic |
+| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -103.45 | deg | slow_fast_passives vin_ofs=-0.05 | -103.45 | -96.238 | met on the schematic |
 
 ## CI
 
-`.ci/run` took 834 s on 8 cores on a clean clone of commit d898f45 (set-up, layout, both
-configurations with their planted faults, and the own tests). Memory in use on the machine peaked at
-3.8 GB, sampled every 2 s with `free -m` against 0.31 GB before the run. Each AC bench steps one IP
-through the eight codes, so an ngspice run holds about 0.3 GB, the model bench about 0.45 GB and the
-OpenROAD flow of olpf_ctrl about 0.6 GB.
+`.ci/run` took 1106 s on 8 cores on a clean clone of commit 942851d (set-up, layout, the three
+configurations with their planted faults, and the own tests), under the 25 minutes that we allow.
+Memory in use on the machine peaked at 5.2 GiB (5,372 MiB), sampled every 2 s with `free -m` against 0.38 GiB
+before the run, under the 12 GB that we allow. Each AC bench steps one IP through the eight codes,
+so an ngspice run holds about 0.3 GB, the model bench about 0.45 GB and the OpenROAD flow of
+olpf_ctrl about 0.6 GB.
 
 ## Use
 
@@ -106,8 +128,8 @@ Two commands do all set-up on a fresh machine of this kind:
 A controller sets CODE and clocks CLK (0.1 to 10 MHz) until READY is high, and may then stop it.
 READY falls without a clock edge as soon as CODE differs from the applied code, and rises once the
 two-step sequence has applied it, so CLK is restarted whenever READY falls. After power-up or a
-reset, CLK must run until READY is high. The whole IP settles within 1 mV within 400 us of power-up
-at every corner of the specification.
+reset, CLK must run until READY is high. VOUT settles within 1 mV within 400 us of power-up at tt,
+slow and fast (the settle bench).
 
 Other targets:
 

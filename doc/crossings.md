@@ -151,3 +151,14 @@ the least is 44.5 dB there, over the plan's 43 dB, and the configuration reads S
 the row off the pending list (commit 3a2beff). The psr_10m, peaking and tuning_ratio columns of
 commit e8d6524 give the worst over the three input points, and the phase at each code's corner lies
 between -103.3 and -96.2 deg.
+
+With the C_S hold-level follower in the IP, the CI run on a clean clone of commit 942851d gives,
+from the same configuration:
+
+| corner | psr_100k_db at -50 / 0 / +50 mV | psr_10m_db | peaking_db | tuning_ratio |
+|---|---|---|---|---|
+| slow_fast_passives | 47.5 / 47.1 / 45.7 | 56.7 | 0.19 | 8.09 |
+| fast_cold_low_supply | 48.4 / 48.2 / 47.8 | 58.0 | 0.09 | 7.97 |
+
+The block benches of the first table have not been run again at the crossings since the conveyor's
+drain pieces, the mid-rail fast charge and the follower went in.

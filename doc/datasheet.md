@@ -13,8 +13,9 @@ figures appear here:
 - Tables and plots between the marks of `scripts/datasheet.py` are written by `make datasheet`,
   which runs `sweeps/datasheet.toml` (the benches of `signoff/olpf.toml` and two code-change
   benches) outside CI. Each one names its command and commit.
-- The other figures come from `signoff run signoff/olpf.toml` in the CI run on a clean clone of
-  commit d898f45, whose verdict was SIGNOFF PASS, or from the run named beside them.
+- The other figures come from `signoff run` of the configurations in `signoff/` in the CI run on a
+  clean clone of commit 942851d, whose verdicts were SIGNOFF PASS, or from the run named beside
+  them.
 
 ## Pins
 
@@ -26,9 +27,11 @@ figures appear here:
 | CODE[2:0] | input | corner code, k = CODE + 1 |
 | CLK | input | 0.1 to 10 MHz while a code is applied; may stop once READY is high |
 | RST_N | input | asynchronous reset, active low, gives code 0 |
-| READY | output | high when the code on CODE is applied |
+| READY | output | high when the code on CODE is applied; falls without a clock edge when CODE differs |
 
-After a reset release or a code change, CLK must give five rising edges before the new corner holds.
+A controller clocks CLK until READY is high and may then stop it. READY falls as soon as CODE
+differs from the applied code, and rises once the two-step sequence has applied it, so CLK is
+restarted whenever READY falls. After a reset release CLK must run until READY is high.
 
 ## Corner against code
 
@@ -69,14 +72,16 @@ From `signoff sim sweeps/datasheet.toml -j 8 model --corner tt,slow,fast` at com
 <!-- end of generated model table -->
 
 The corner follows the RC product of the resistors and MIM capacitors, so it is not trimmed across
-process, and the corner row holds at tt only (1.46% worst code in CI). In the CI run the passband
-peaking stays under 0.15 dB at every code, corner and input DC level, and the phase at each code's
-corner lies between -99.5 and -86.9 deg.
+process, and the corner row holds at tt only (1.70% worst code in CI). In the CI run the passband
+peaking stays under 0.18 dB at every code, corner and input DC level, and the phase at each code's
+corner lies between -99.4 and -87.1 deg.
 
 Above the corner the attenuation levels off between about 100 kHz and 1 MHz. At 200 kHz and tt,
-code 0 reads -25.3 dB and code 7 -49.4 dB, where a second-order roll-off from each corner would give
-about -28 and -64 dB. From 3 MHz up every code stays below -98 dB. These figures are read from the
-tt curves of the run in the table.
+code 0 reads -26.0 dB and code 7 -48.8 dB, where a second-order roll-off from each corner would give
+about -28 and -64 dB. From 3 MHz up every code stays below -89 dB. These figures are read from the
+tt curves of the run in the table. The Z- copy shares the slow, matched Z+ mirrors, and its delay
+acts as a capacitor across the inductor, which sets this floor. A fast Z- path is planned and not
+built yet.
 
 The response bench sweeps 100 Hz to 100 MHz. It swept to 10 MHz before, and the wider sweep printed
 the same 57 figure lines at tt (`signoff sim signoff/olpf.toml response --corner tt`, schematic
@@ -97,17 +102,16 @@ Sample sigma of the 30 mismatch samples of `signoff sim sweeps/datasheet.toml -j
 
 | figure | value | run |
 |---|---|---|
-| the same on the schematic, tt / slow / fast | 1.94 / 1.72 / 2.14 mV | offset bench with `--schematic --samples 30`, outside CI |
-| VOUT - VIN, sigma on the schematic, tt / slow / fast | 6.92 / 6.25 / 7.44 mV | as above, outside CI |
-| settled VOUT - VIN without mismatch, worst corner and input DC | 0.47 mV | settle bench, CI run |
+| V(N1) - V(VOUT), sigma on the schematic, tt / slow / fast | 1.94 / 1.72 / 2.14 mV | offset bench with `--schematic --samples 30` at commit 84307c9, outside CI, before the pbias decaps and the conveyor's drain pieces |
+| VOUT - VIN, sigma on the schematic, tt / slow / fast | 6.92 / 6.25 / 7.44 mV | as above |
+| settled VOUT - VIN without mismatch, worst corner and input DC | 1.62 mV | settle bench, CI run |
 
 The specification bounds the sigma of V(N1) - V(VOUT) at 2.5 mV. VOUT - VIN carries the output
 current mismatch of the OTA and of the Z- copy through the 447 kOhm input resistor, and the plan for
-it is 8 mV sigma. The same 30 seeds read 1.59 and 9.13 mV on the extracted core at commit e1e0d53,
-before four gate capacitors were added to pbias. Those carry no DC current, but they change the
-order of the devices and so the draw. 30 samples leave about 13% of uncertainty on a sigma, and the
-two draws differ by about twice that. The model gives 2.26 and 6.67 mV from 30 mismatch copies of its
-schematic blocks (`make model_offset` at commit cb1cf7c, tt).
+it is 9 mV sigma. The same 30 seeds read 2.09 and 7.55 mV at commit eb35640, before the follower and
+the conveyor's drain pieces. Those add devices and so change the draw, and 30 samples leave about 13%
+of uncertainty on a sigma. The model gives 2.26 and 6.67 mV from 30 mismatch copies of its schematic
+blocks (`make model_offset` at commit cb1cf7c, tt).
 
 ## Supply rejection
 
@@ -125,15 +129,28 @@ Worst of the eight codes in each column, from `signoff sim sweeps/datasheet.toml
 ![psr.png](plots/psr.png)
 <!-- end of generated rejection table -->
 
-The specification asks for 40 dB at 100 kHz, and fast holds it by 0.2 dB. The schematic read 46.2
-to 49.0 dB before the pbias decaps (`signoff sim signoff/olpf.toml psr --schematic` at each corner,
-outside CI), so the wiring of the core costs about 6 dB at fast even with rail shields beside every
-supply-side track. Most of the rest is pbias, the gate line of the CCII's 58 P units, which keeps
-135 fF to VSS in the extraction. Four lvt gates from pbias to VDD hold it on the supply. The design
-failures note (section Drawn core) keeps the attempts.
+The specification asks for 40 dB at 100 kHz. The least at the three corners is 47.7 dB, at fast.
+The main path at the cold crossings with low passives was the conveyor's X-to-Y voltage, which moved
+with VDD through its n-side level shift and acted as a source in series with the inductor. Every P
+unit of the conveyor now ends in a short drain piece that saturates and shields the long pieces, and
+the level-shift diodes have their wells on their sources. pbias keeps 146 fF to VSS in the
+extraction, and four lvt gates from pbias to VDD hold it on the supply. The design failures note
+(section Supply rejection at the crossings) keeps the attempts.
 
-The last column shows that the rejection is least near the corner of code 0, below the frequency
+The rejection is least near the corner of code 0 and in the passband of code 7, below the frequency
 that the specification bounds.
+
+### At the crossings
+
+signoff/olpf_crossings.toml judges response and psr at the two worst crossings of the ranges, ss and
+ff at 1.62 V and -40 C, both with low passives, at vin_ofs = -50, 0 and +50 mV. In the CI run:
+
+| corner | psr_100k at -50 / 0 / +50 mV (dB) | psr_10m (dB) | peaking (dB) | tuning ratio |
+|---|---|---|---|---|
+| slow_fast_passives | 47.5 / 47.1 / 45.7 | 56.7 | 0.19 | 8.09 |
+| fast_cold_low_supply | 48.4 / 48.2 / 47.8 | 58.0 | 0.09 | 7.97 |
+
+The other six crossings are in the crossings note, with the least psr_100k at 46.5 dB.
 
 ## Supply current
 
@@ -163,19 +180,46 @@ Small-signal .noise at tt from `signoff sim sweeps/datasheet.toml -j 8 model --c
 ![noise.png](plots/noise.png)
 <!-- end of generated noise plot -->
 
+## Start-up
+
+The settle bench powers the whole IP up from a 1 us supply ramp with olpf_ctrl in d_cosim, and
+waits until VOUT has stayed within 1 mV of its settled value before it loads any code. At power-up
+the supply filter of the mid-rail divider is charged through a bypass of most of its resistor
+string, which the bias ends once it runs. The start-up time runs from the supply at 90% to the last
+exit of VOUT from a 1 mV band around its settled value.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| start-up from a 1 us ramp, worst input level (us) | 220 | 376 | 152 |
+| start-up from a 1 ms ramp (us) | not run | 226 | not run |
+| bias current within 5%, worst ramp (us) | 47.4 | 17.0 | 6.0 |
+| code 1 to 2 through the logic, k ratio error, worst input level (%) | 0.35 | 0.15 | 0.53 |
+| code step 0 to 7 and 7 to 0, worst input end (mV) | 0.64 | 0.13 | 1.25 |
+| settled VOUT - VIN, worst input end (mV) | 0.97 | 0.76 | 1.62 |
+
+From the settle and startup benches of the CI run on a clean clone of commit 942851d, at vin_ofs =
+-50, 0 and +50 mV (the code step and the settled error at the two ends only). The 1 ms ramp runs at
+slow alone to keep CI's time.
+
+The slowest part at slow is no longer the supply filter, whose tap is within 1 mV 79 us after
+power-up (425 us without the fast charge), but the conveyor's internal bias lines, which charge
+from unit currents, and VOUT's ringing after them. The plan's 300 us is missed at slow and the
+1000 us of the project's row is met.
+
 ## Code change
 
-A group of C_S that turns on was held at VMID, so it shares charge with VOUT and moves it by
-(VOUT - VMID) dC / C. From code 0 to code 7 that is 7/8 of VOUT - VMID, about 45 mV at the ends of
-the input DC range. The loop then brings VOUT back at the new corner. From code 7 to code 0 the
-groups that turn off keep VOUT on their top plates and hand that charge to VMID when HOLD closes.
+A group of C_S that is off waits at FOLLOW, the output of olpf_follow, a cascoded five-transistor
+follower of VOUT biased at 2 Ib. A group that turns on then finds VOUT on its top plate, and the DC
+step shrinks to the follower's offset times dC / C, with the OTA offset that the C_L groups carry.
+From code 7 to code 0 the groups that turn off keep VOUT on their top plates.
 
 The settle_step bench runs olpf with olpf_ctrl in d_cosim, clock and code sources through 1 kOhm,
-and VIN at VDD/2 +/- 50 mV. CODE changes from 0 to 7 at 100 us and back to 0 at 500 us, and ten CLK
-edges at 1 MHz follow each change. The step is the peak excursion from the level that VOUT (or VMID)
-settles to, and the recovery time runs from the change of CODE to the last exit from a 1 mV band
-around that level, so it includes the sequencer's few clock periods. A recovery of 0 means that VOUT
-stayed inside the band.
+and VIN at VDD/2 +/- 50 mV. CODE changes from 0 to 7 at 300 us and back to 0 at 500 us, and ten CLK
+edges at 1 MHz follow each change. The follower slews the held groups on its tail current, so after
+power-up it needs about 170 us at slow to bring them to VOUT. The step is the peak excursion from
+the level that VOUT (or VMID) settles to, and the recovery time runs from the change of CODE to the
+last exit from a 1 mV band around that level, so it includes the sequencer's few clock periods. A
+recovery of 0 means that VOUT stayed inside the band.
 
 <!-- generated by scripts/datasheet.py: code change table -->
 | corner | VIN - VDD/2 (mV) | 0 to 7 step (mV) | recovery (us) | VMID (mV) | 7 to 0 step (mV) | recovery (us) | VMID (mV) |
@@ -192,12 +236,26 @@ From `signoff sim sweeps/datasheet.toml -j 8 settle_step --corner tt,slow,fast -
 ![settle_step.png](plots/settle_step.png)
 <!-- end of generated code change table -->
 
-The 0 to 7 step agrees with (VOUT - VMID) dC / C and takes the sign of VOUT - VMID. Recovery is
-slowest at slow, where the corner of code 7 is lowest. At 0 to 7, VMID moves by about the same amount
-with either sign of VIN - VDD/2, so that excursion comes from the switching of the banks and not
-from the charge of C_S. At 7 to 0, VMID takes the charge of the groups that turn off and moves by
-nearly the full VOUT - VMID, while VOUT itself moves by a few mV at most. VMID is back within 1 mV
-before the next change at every corner, since the post script fails a waveform that has not settled.
+The step is under 1.3 mV at every corner and input level, against 41 to 46 mV when the off groups
+waited at VMID. VMID moves by about 11 mV at each change, from the switching of the banks, and is
+back within 1 mV before the next change.
+
+| figure, tt, 10 mismatch samples | vin_ofs = -50 mV | vin_ofs = +50 mV |
+|---|---|---|
+| FOLLOW - VOUT before the change, sigma (range) | 1.50 mV (-1.54 to 3.32) | 1.49 mV (-1.56 to 3.30) |
+| 0 to 7 step, sigma (range) | 1.95 mV (-1.70 to 4.47) | 1.95 mV (-1.77 to 4.39) |
+| 7 to 0 step, range | 0.44 to 0.58 mV | 0.50 to 0.64 mV |
+
+From `signoff sim sweeps/datasheet.toml -j 8 settle_step --corner tt --samples 10 --at vin_ofs=-0.05,0.05`
+at commit 0959384 (`make datasheet`). The plan budgets 4 mV of sigma for the follower's and the
+OTA's offsets together.
+
+The follower cannot track in-band signal. Its unity-gain frequency with all seven units held is
+11 to 21 kHz (follow_loop bench, CI run), and a group floats for one CLK period between break and make. With a 10 kHz, 100 mVpp
+input and CLK at 1 MHz, the held groups lagged VOUT by 23.5 mV at the make, and the 0 to 7 change
+moved VOUT by -20.5 mV, against 7/8 of that lag (-20.5 mV). The 7 to 0 change moved VOUT by 1.8 mV.
+These come from `signoff sim sweeps/datasheet.toml -j 8 settle_step_signal --corner tt` at commit
+0959384. A controller that wants a clean change should make it while the input is quiet.
 
 ### Clock stopped during a change
 
@@ -227,12 +285,15 @@ at every step of a sequence.
 
 ![olpf_core layout](plots/olpf_core_layout.png)
 
-The core covers 479,600 um2 (`signoff run signoff/olpf_core.toml`, CI run). The C_L bank sits on
+The core covers 532,035 um2 (`signoff run signoff/olpf_core.toml`, CI run). The C_L bank sits on
 top as a common-centroid array with a ring of dummy units and R_z beside each unit. The transistor
 rows below carry the CCII, the OTA and R1, with the Z+ and Z- copy pairs, the OTA input pair and its
-output mirrors interdigitated with dummies. VDD reaches N1 through 4.1 fF, VC through 2.5 fF and VOUT
-through 1.7 fF in the extraction of the CI run. Magic extracts metal4 over metal3 under every MIM top plate,
-about 0.58 pF a unit in a bank extraction while the core was drawn, which we take as it stands because the trims come from the same extraction.
+output mirrors interdigitated with dummies. VDD reaches N1 through 4.1 fF, VC through 2.6 fF and VOUT
+through 1.8 fF in the extraction of the `make datasheet` run at commit 0959384 (the follower's input,
+which is not drawn, adds its own share at VOUT). Magic extracts metal4 over metal3 under every MIM
+top plate, about 0.58 pF a unit in a bank extraction while the core was drawn, which we take as it
+stands because the trims come from the same extraction. signoff's DRC checks no antenna rules, so
+the core's antennas are not checked.
 `make layout_plot` redraws the plot, and `make datasheet` calls it.
 
 ## Logic
@@ -243,23 +304,29 @@ olpf_ctrl goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`, about
 | figure | value |
 |---|---|
 | routing and antenna violations after detailed routing | 0 |
-| worst setup slack, 5% derate, ss -40 C 1.60 V and ff 1.95 V at -40 C and 100 C | 76.7 ns |
-| worst hold slack, the same corners | 0.072 ns (ff, -40 C, a synchronizer flop) |
-| supply current at a 1 MHz CLK, code static, tt Liberty, 1.8 V | 0.88 uA |
-| self-checking testbench, checks and failures | 19,210 checks, 0 failures |
+| worst setup slack, 5% derate, ss -40 C 1.60 V and ff 1.95 V at -40 C and 100 C | 6.041 ns (ss, CODE to READY) |
+| worst hold slack, the same corners | 0.086 ns (ff, -40 C, RST_N removal) |
+| supply current at a 1 MHz CLK, code static, tt Liberty, 1.8 V | 0.882 uA |
+| self-checking testbench, checks and failures | 22,270 checks, 0 failures |
 
 The figures come from the logic and flow benches of `signoff run signoff/olpf.toml` in the CI run of
-commit d898f45. The flow alone takes about 80 s on two cores (`signoff sim signoff/olpf.toml flow`).
+commit 942851d. The flow alone takes about 80 s on two cores (`signoff sim signoff/olpf.toml flow`).
+READY compares the CODE pins with the applied code without a clock, and that path has a budget of
+its own, 10 ns, in the flow's constraints. The kit's Liberty stops at 1.95 V, and its ff views there
+stand in for the 1.98 V top of the supply range. At ff, -40 C the hold slack reads 0.184 ns at
+1.65 V, 0.139 ns at 1.76 V and 0.086 ns at 1.95 V (`bash flow/run.sh` and flow/timing.tcl with the
+1v65 and 1v76 views at commit a947cae), so the last 30 mV should cost about 0.01 ns.
 
 The supply current is the total power of OpenROAD's report on the routed design with its RC
 extraction, divided by 1.8 V. About two thirds of it is the clock power of the flops and one third
-the clock tree. With 10% activity on every input it reads 1.83 uA.
+the clock tree. With 10% activity on every input it reads 1.83 uA (commit d898f45).
 
 The testbench found three properties of the sequence that a user of olpf should know:
 
-- READY stays high for two CLK edges after CODE changes, since the new code has to pass the
-  synchronizer first, and falls on the third. READY must not be read within two edges of a change.
-- A one-sample glitch on CODE is never applied, but READY drops for two edges while it passes.
+- READY falls within a few ns of a CODE change, with CLK running or stopped, and rises a few
+  edges later, once the sequence has applied the new code.
+- A one-sample glitch on CODE is never applied, but READY drops while it passes and until the
+  sequence has checked the code again.
 - Reset is asserted asynchronously and opens CONN and closes HOLD of every connected group in the
   same instant, so break before make is not kept at the assertion of reset. CONN and HOLD of a
   group are never high together in the RTL.
@@ -267,4 +334,6 @@ The testbench found three properties of the sequence that a user of olpf should 
 ## Not characterised yet
 
 - Noise of the switched banks while a code changes, since ngspice has no periodic noise analysis.
-- The code change and the stopped clock with mismatch, and the stopped clock at slow and fast.
+- The code change with mismatch at slow and fast, the stopped clock at slow and fast, and start-up
+  with mismatch.
+- The stopband with a fast Z- path and the code-to-corner trim, which are not built yet.
