@@ -7,9 +7,10 @@ export SDC_FILE = $(OLPF_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # FLOORPLAN
-# About thirty cells. The die is set so that two met4 and two met5 straps of the grid cross the core.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+# About 180 cells, 45 of them flops. The die is set so that two met4 and two met5 straps of
+# the grid cross the core, and the core is about two thirds full.
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5.52 5.44 64.4 64.6
 export PLACE_DENSITY = 0.5
 
 # CORNERS
