@@ -1,5 +1,5 @@
 * olpf with its logic from power-up: start-up, code loads through olpf_ctrl, code steps and settled DC error
-.param vdd=1.8 vin_ofs=0 step=10m ramp=1u
+.param vdd=1.8 vin_ofs=0 step=10m ramp=1u trim=12
 .param ready_time={ramp+700u}
 .include lib/olpf_bench.spice
 .include ../cells/olpf.spice
@@ -44,6 +44,19 @@ rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 
+* TRIM
+* Static at the trim, and up with the supply as the code pins are.
+vtrim0 trim0_src 0 pwl(0 0 {ramp} {vdd*(floor(trim/1)-2*floor(trim/2))})
+vtrim1 trim1_src 0 pwl(0 0 {ramp} {vdd*(floor(trim/2)-2*floor(trim/4))})
+vtrim2 trim2_src 0 pwl(0 0 {ramp} {vdd*(floor(trim/4)-2*floor(trim/8))})
+vtrim3 trim3_src 0 pwl(0 0 {ramp} {vdd*(floor(trim/8)-2*floor(trim/16))})
+vtrim4 trim4_src 0 pwl(0 0 {ramp} {vdd*(floor(trim/16))})
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+
 * INPUT
 * A small step at code 1 and its return at code 2 tell the corner, and so k, from their 50% times.
 * Both codes hold Q, so the ratio of the two must be 3/2.
@@ -51,7 +64,7 @@ vstep step_src 0 pwl(0 0 {ready_time} 0 {ready_time+1u} {step} {ready_time+300u}
 bvin src 0 v=v(vdd) * (0.5 + {vin_ofs} / {vdd}) + v(step_src)
 rsrc src vin 1k
 
-xdut vin vout code2 code1 code0 clk rst_n ready vdd 0 olpf
+xdut vin vout code2 code1 code0 trim4 trim3 trim2 trim1 trim0 clk rst_n ready vdd 0 olpf
 cload vout 0 1p
 cready ready 0 1p
 xib xdut.xanalog.xfilter.nb isense 0 olpf_ib_probe

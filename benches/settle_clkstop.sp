@@ -1,5 +1,5 @@
 * olpf with CLK stopped three edges after a code change: READY and the applied code
-.param vdd=1.8 vin_ofs=0 step=10m
+.param vdd=1.8 vin_ofs=0 step=10m trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf.spice
 .include ../cells/olpf_analog.spice
@@ -25,6 +25,18 @@ rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 
+* TRIM
+vtrim0 trim0_src 0 dc {vdd*(floor(trim/1)-2*floor(trim/2))}
+vtrim1 trim1_src 0 dc {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim2_src 0 dc {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim3 trim3_src 0 dc {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtrim4 trim4_src 0 dc {vdd*(floor(trim/16))}
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+
 * INPUT
 * The same small step is applied once before and once after the code change, and their 50% times
 * tell which code is applied. VIN sits at its DC level at the change, so no step of C_S is added.
@@ -32,7 +44,7 @@ vin src 0 pwl(0 {vdd/2+vin_ofs} 60u {vdd/2+vin_ofs} 61u {vdd/2+vin_ofs+step} 90u
 + 160u {vdd/2+vin_ofs} 161u {vdd/2+vin_ofs+step})
 rsrc src vin 1k
 
-xdut vin vout code2 code1 code0 clk rst_n ready vdd 0 olpf
+xdut vin vout code2 code1 code0 trim4 trim3 trim2 trim1 trim0 clk rst_n ready vdd 0 olpf
 cload vout 0 1p
 cready ready 0 1p
 xib xdut.xanalog.xfilter.nb isense 0 olpf_ib_probe

@@ -1,5 +1,5 @@
 * olpf code change from 0 to 7 and back with a 10 kHz, 100 mVpp input, CLK at 1 MHz
-.param vdd=1.8 vin_ofs=0
+.param vdd=1.8 vin_ofs=0 trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf.spice
 .include ../cells/olpf_analog.spice
@@ -27,12 +27,24 @@ rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 
+* TRIM
+vtrim0 trim0_src 0 dc {vdd*(floor(trim/1)-2*floor(trim/2))}
+vtrim1 trim1_src 0 dc {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim2_src 0 dc {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim3 trim3_src 0 dc {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtrim4 trim4_src 0 dc {vdd*(floor(trim/16))}
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+
 * INPUT
 * The sine starts at its DC level, and VOUT is near its steepest when the groups of C_S switch.
 vin src 0 dc {vdd/2+vin_ofs} sin({vdd/2+vin_ofs} 0.05 10k)
 rsrc src vin 1k
 
-xdut vin vout code2 code1 code0 clk rst_n ready vdd 0 olpf
+xdut vin vout code2 code1 code0 trim4 trim3 trim2 trim1 trim0 clk rst_n ready vdd 0 olpf
 cload vout 0 1p
 cready ready 0 1p
 xib xdut.xanalog.xfilter.nb isense 0 olpf_ib_probe
