@@ -164,3 +164,43 @@ def offset_sigma(r, r1eff, vxy_sigma, izp_sigma, outp_sigma=0.0, outn_sigma=0.0,
     inductor = math.hypot(vxy_sigma, r1eff * izp_sigma)
     through_r = r * math.sqrt(outp_sigma ** 2 + outn_sigma ** 2 + izn_sigma ** 2)
     return inductor, math.hypot(inductor, through_r)
+
+
+# TRIM
+def corners_with_delay(delay, unit_hz, q=1 / math.sqrt(2), codes=range(8)):
+    """Corner of each code of the closed form with a loop delay left uncancelled.
+
+    Only Q and the unit corner matter, so R and gm take the plan's values and R1eff follows from Q.
+    """
+    r, gm = 447e3, 10e-6
+    r1eff = gm * (q * r) ** 2
+    cu = 1 / (2 * math.pi * unit_hz * math.sqrt(r1eff / gm))
+    corners = {}
+    for code in codes:
+        k = code + 1
+        freqs = np.logspace(math.log10(unit_hz / k) - 1.5, math.log10(unit_hz / k) + 1, 1001)
+        response = closed_form_response(freqs, r, r1eff, gm, k * cu, k * cu, tau=delay)
+        corners[code] = corner_frequency(freqs, response, reference_hz=freqs[0])
+    return corners
+
+
+def delay_from_spread(spread_pct, unit_hz, limit=1.5e-6):
+    """Uncancelled loop delay that puts code 0 spread_pct away from the mean of k fc over codes 1 to 7.
+
+    None when the spread lies beyond the delay limit either way.
+    """
+    def spread(delay):
+        corners = corners_with_delay(delay, unit_hz)
+        mean = sum(corners[code] * (code + 1) for code in range(1, 8)) / 7
+        return 100 * (corners[0] / mean - 1)
+
+    low, high = -limit, limit
+    if not spread(low) <= spread_pct <= spread(high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        if spread(middle) < spread_pct:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
