@@ -3,7 +3,7 @@ read_liberty $::env(CORNER_LIB)
 read_sdc $::env(RESULTS_DIR)/6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# CLK AT 1 MHZ, CODE STATIC
+# CLK AT 1 MHZ, CODE AND TRIM STATIC
 create_clock -name clk -period 1000 [get_ports CLK]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0
