@@ -8,12 +8,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import bench as model_bench  # noqa: E402
-from olpf_model import ResultError, delay_from_spread  # noqa: E402
+import netlists  # noqa: E402
+from olpf_model import RESET_TRIM, ResultError, delay_from_spread, trim_law  # noqa: E402
 
 NOMINAL_HZ = 40e3
 CODES = tuple(range(8))
 PICK_CODES = tuple(range(1, 8))
-RESET_TRIM = 12
 PICK_TEMP = 27
 PICK_VDD = 1.8
 
@@ -169,7 +169,9 @@ def main():
              os.path.join(ROOT, "cells", "olpf_analog.spice")]
 
     # PICK AT 27 C AND 1.8 V
-    law = model_bench.trim_law(model_bench.read(env["SIGNOFF_NETLIST"]))
+    bodies = netlists.subckt_bodies(model_bench.read(env["SIGNOFF_NETLIST"]))
+    ohms = model_bench.trim_ohms(bodies, [pick_header], directory)
+    law = trim_law(ohms["r1"], ohms["rb"], model_bench.RX_SHARE)
     picked = run_ac(directory, "pick", [pick_header] + cells, RESET_TRIM, PICK_CODES)
     mean_hz = unit_corner({code: fc for code, (fc, _) in picked.items()})
     trim, wanted = pick_trim(mean_hz, law)
@@ -177,6 +179,9 @@ def main():
     print(f"pick_wanted_t = {wanted:.4f}")
     print(f"trim_code = {trim}")
     print(f"trim_t = {law[trim]:.4f}")
+    print(f"trim_t_lowest = {law[0]:.4f}")
+    print(f"trim_t_highest = {law[-1]:.4f}")
+    print(f"pick_predicted_unit_corner_hz = {mean_hz * law[RESET_TRIM] / law[trim]:.1f}")
     if not law[0] <= wanted <= law[-1]:
         print(f"note: the wanted t of {wanted:.4f} lies outside the trim range")
 

@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import netlists  # noqa: E402
-from olpf_model import (BOLTZMANN, NODES, Network, ResultError, closed_form_response, complex_column,  # noqa: E402
-                        corner_frequency, ideal_corner, integrated_noise, offset_sigma, read_table,
-                        thermal_sources)
+from olpf_model import (BOLTZMANN, NODES, TRIM_CODES, Network, ResultError, closed_form_response,  # noqa: E402
+                        complex_column, corner_frequency, ideal_corner, integrated_noise, offset_sigma,
+                        read_table, string_resistance, thermal_sources, trim_law)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -196,6 +196,183 @@ def printed(log_text, name):
     if not matches:
         raise ResultError(f"no {name} in the log")
     return float(matches[-1])
+
+
+# TRIMMED STRINGS
+TRIM_PORTS = tuple(f"trim{bit}" for bit in range(5))
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
+
+
+def device_words(line):
+    words = line.split()
+    plain = [word for word in words if "=" not in word]
+    params = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    return plain, params
+
+
+def trim_string(bodies, cell, first, last):
+    """Segments and bypass switches of a trimmed res_high_po string, read from its cell.
+
+    Returns the segments as (instance, model, parameters, bit) in order from first to last, with
+    bit None for the fixed part, and for each bit its switch: the two string nodes it spans, the
+    TRIM level at which it conducts and its device lines. A switch is a transistor across a run of
+    the string whose gate is a TRIM port or an inverter of one.
+    """
+    if cell not in bodies:
+        raise ResultError(f"the netlist has no {cell}")
+    _, lines = bodies[cell]
+    resistors, transistors = [], []
+    for line in lines:
+        plain, params = device_words(line)
+        if len(plain) < 2:
+            continue
+        model = plain[-1].lower()
+        if "res_high_po" in model:
+            if len(plain) != 5 or "l" not in params:
+                raise ResultError(f"cannot read the resistor line '{line.strip()}'")
+            try:
+                float(params["l"])
+            except ValueError:
+                raise ResultError(f"cannot read the length of '{line.strip()}'") from None
+            sizes = " ".join(f"{key}={value}" for key, value in params.items())
+            resistors.append((plain[0], plain[1].lower(), plain[2].lower(), model, sizes))
+        elif MOS.search(model):
+            if len(plain) != 6:
+                raise ResultError(f"cannot read the transistor line '{line.strip()}'")
+            transistors.append((plain[1].lower(), plain[2].lower(), plain[3].lower(), model, line.strip()))
+
+    # CHAIN
+    order = [first.lower()]
+    chain = []
+    remaining = list(resistors)
+    while order[-1] != last.lower():
+        step = [resistor for resistor in remaining if order[-1] in resistor[1:3]]
+        if len(step) != 1:
+            raise ResultError(f"{cell} is not one chain of resistors at {order[-1]}")
+        resistor = step[0]
+        remaining.remove(resistor)
+        order.append(resistor[2] if resistor[1] == order[-1] else resistor[1])
+        chain.append(resistor)
+    if remaining:
+        raise ResultError(f"{cell} holds resistors outside its chain")
+
+    # BYPASS SWITCHES
+    # A switch conducts at TRIM low when its gate follows the bit and it is a pfet, or when it is
+    # an nfet on the inverted bit.
+    inverters = {drain: gate for drain, gate, source, _, _ in transistors
+                 if gate in TRIM_PORTS and source in ("vss", "vdd")}
+    bits = [None] * len(chain)
+    switches = {}
+    for drain, gate, source, model, line in transistors:
+        if drain not in order or source not in order or drain == source:
+            continue
+        if gate in TRIM_PORTS:
+            control, inverted = gate, False
+        elif gate in inverters:
+            control, inverted = inverters[gate], True
+        else:
+            raise ResultError(f"the switch '{line}' of {cell} is driven by no TRIM bit")
+        bit = TRIM_PORTS.index(control)
+        closed_at = int(("nfet" in model) != inverted)
+        low, high = sorted((order.index(drain), order.index(source)))
+        switch = switches.setdefault(bit, {"span": (order[low], order[high]), "closed_at": closed_at, "lines": []})
+        if switch["span"] != (order[low], order[high]) or switch["closed_at"] != closed_at:
+            raise ResultError(f"the devices of the bit {bit} switch of {cell} differ in span or level")
+        switch["lines"].append(line)
+        for index in range(low, high):
+            if bits[index] not in (None, bit):
+                raise ResultError(f"segment {chain[index][0]} of {cell} is bypassed by two bits")
+            bits[index] = bit
+    segments = [(name, model, sizes, bit) for (name, _, _, model, sizes), bit in zip(chain, bits)]
+    return segments, switches
+
+
+def strings_deck(strings):
+    """Deck body that measures every segment and every closed bypass switch of the strings.
+
+    Each part sits between two sources 10 mV apart at mid-rail, where the strings of R and R1
+    sit. A switch keeps its own devices, with its gates driven to conduct.
+    """
+    lines = ["vdd vdd 0 {vdd}"]
+    prints = []
+    for string, (segments, switches) in strings.items():
+        for index, (_, model, sizes, _) in enumerate(segments):
+            part = f"{string}_seg{index}"
+            lines += [f"va_{part} a_{part} 0 {{vdd/2+0.005}}", f"vb_{part} b_{part} 0 {{vdd/2-0.005}}",
+                      f"x{part} a_{part} b_{part} 0 {model} {sizes}"]
+            prints.append(part)
+        for bit, switch in switches.items():
+            part = f"{string}_switch{bit}"
+            lines += [f"va_{part} a_{part} 0 {{vdd/2+0.005}}", f"vb_{part} b_{part} 0 {{vdd/2-0.005}}"]
+            for number, line in enumerate(switch["lines"]):
+                plain, _ = device_words(line)
+                params = " ".join(word for word in line.split() if "=" in word)
+                nodes = []
+                for position, node in enumerate(plain[1:5]):
+                    node = node.lower()
+                    if node == switch["span"][0]:
+                        nodes.append(f"a_{part}")
+                    elif node == switch["span"][1]:
+                        nodes.append(f"b_{part}")
+                    elif position == 1:
+                        on_high = "nfet" in plain[5].lower()
+                        nodes.append("vdd" if on_high else "0")
+                    elif node in ("vss", "vdd"):
+                        nodes.append("0" if node == "vss" else "vdd")
+                    else:
+                        nodes.append(f"a_{part}")
+                lines.append(f"x{part}_{number} {' '.join(nodes)} {plain[5]} {params}")
+            prints.append(part)
+    control = [".control", "op"]
+    control += [f"let ohm_{part} = 0.01 / (-i(va_{part}))" for part in prints]
+    control += [f'echo "ohm_{part} = $&ohm_{part}"' for part in prints]
+    control += ['echo "strings done"', ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def string_ohms(log_text, strings):
+    """Resistance of each string at each TRIM code from the part resistances the deck printed."""
+    ohms = {}
+    for string, (segments, switches) in strings.items():
+        parts = [(printed(log_text, f"ohm_{string}_seg{index}"), bit) for index, (_, _, _, bit) in enumerate(segments)]
+        switch_ohm = {bit: printed(log_text, f"ohm_{string}_switch{bit}") for bit in switches}
+        if any(not math.isfinite(value) or value <= 0 for value in [ohm for ohm, _ in parts] + list(switch_ohm.values())):
+            raise ResultError(f"a part of {string} reads no positive resistance")
+        closed_at = {bit: switch["closed_at"] for bit, switch in switches.items()}
+        missing = {bit for _, bit in parts if bit is not None} - set(switch_ohm)
+        if missing:
+            raise ResultError(f"{string} has segments of bits {sorted(missing)} with no switch")
+        ohms[string] = [string_resistance(parts, switch_ohm, trim, closed_at) for trim in TRIM_CODES]
+    return ohms
+
+
+# The strings whose trim sets the corner, as cell and end ports.
+TRIM_STRINGS = {"r1": ("olpf_r1", "A", "B"), "rb": ("olpf_bias", "reference", "shifted")}
+
+# r_x over R1eff. The conveyor's X resistance follows Rb, so it only weighs R1's trim against Rb's.
+RX_SHARE = 0.3
+
+
+def trim_ohms(bodies, includes, directory, name="strings"):
+    """R1 and Rb at every TRIM code, from their segments and switches simulated as blocks."""
+    strings = {string: trim_string(bodies, *where) for string, where in TRIM_STRINGS.items()}
+    deck_path = os.path.join(directory, name + ".sp")
+    log_path = os.path.join(directory, name + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write("* olpf trimmed strings as blocks\n")
+        handle.write("".join(f".include {path}\n" for path in includes))
+        handle.write(strings_deck(strings))
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck_path], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    log_text = read(log_path)
+    errors = [line for line in log_text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if status.returncode != 0 or errors or "strings done" not in log_text:
+        raise ResultError(f"{name} failed (exit {status.returncode}), see {log_path}: " + "; ".join(errors[:3]))
+    return string_ohms(log_text, strings)
 
 
 # BLOCKS

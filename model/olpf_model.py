@@ -204,3 +204,49 @@ def delay_from_spread(spread_pct, unit_hz, limit=1.5e-6):
         else:
             high = middle
     return (low + high) / 2
+
+
+RESET_TRIM = 12
+TRIM_CODES = range(32)
+
+
+def string_resistance(segments, switch_ohm, trim, closed_at=None):
+    """Resistance of a trimmed string at a TRIM code.
+
+    segments lists (ohm, bit) with bit None for the fixed part. A bit's bypass switch closes when
+    the bit is at its closed_at level (0 unless given), which leaves its segments in parallel with
+    the switch's on-resistance.
+    """
+    closed_at = closed_at or {}
+    total = 0.0
+    inserted = {}
+    for ohm, bit in segments:
+        if bit is None:
+            total += ohm
+        else:
+            inserted[bit] = inserted.get(bit, 0.0) + ohm
+    for bit, ohm in inserted.items():
+        if (trim >> bit) & 1 != closed_at.get(bit, 0):
+            total += ohm
+        else:
+            total += ohm * switch_ohm[bit] / (ohm + switch_ohm[bit])
+    return total
+
+
+def corner_divisor(r1_ratio, rb_ratio, rx_share):
+    """Factor by which the corner falls when R1 and Rb are scaled by the given ratios.
+
+    The corner goes as sqrt(gm / R1eff) with gm = ln(K) / Rb, and r_x, the share rx_share of R1eff,
+    follows Rb because the conveyor's current does.
+    """
+    return math.sqrt(((1 - rx_share) * r1_ratio + rx_share * rb_ratio) * rb_ratio)
+
+
+def trim_law(r1_ohms, rb_ohms, rx_share):
+    """t of every TRIM code, the divisor of the corner against the reset code, from R1 and Rb per code."""
+    if len(r1_ohms) != len(TRIM_CODES) or len(rb_ohms) != len(TRIM_CODES):
+        raise ResultError("the trim law needs R1 and Rb at each of the 32 codes")
+    if any(not math.isfinite(ohm) or ohm <= 0 for ohm in list(r1_ohms) + list(rb_ohms)):
+        raise ResultError("a trimmed resistance is not a positive number")
+    return [corner_divisor(r1_ohms[trim] / r1_ohms[RESET_TRIM], rb_ohms[trim] / rb_ohms[RESET_TRIM], rx_share)
+            for trim in TRIM_CODES]

@@ -10,8 +10,11 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
+import netlists  # noqa: E402
 import trim  # noqa: E402
-from olpf_model import ResultError, corners_with_delay, delay_from_spread  # noqa: E402
+from olpf_model import (ResultError, corners_with_delay, delay_from_spread, string_resistance,  # noqa: E402
+                        trim_law)
 
 NOMINAL_LAW = [0.70 + 0.025 * code for code in range(32)]
 
@@ -131,6 +134,85 @@ class Header(unittest.TestCase):
         for name in ("header_two_temps.spice", "header_no_vdd.spice"):
             with self.subTest(name=name), self.assertRaises(ResultError):
                 trim.corner_header((CASES / "trim_header" / name).read_text(), 27, 1.8)
+
+
+def ideal_string(r_nominal=447e3):
+    segments = [(0.70 * r_nominal, None)] + [(2 ** bit * 0.025 * r_nominal, bit) for bit in range(5)]
+    return segments, {bit: 1e-3 for bit in range(5)}
+
+
+class Law(unittest.TestCase):
+    def test_ideal_string_follows_the_law(self):
+        segments, switches = ideal_string()
+        ohms = [string_resistance(segments, switches, code) for code in range(32)]
+        self.assertAlmostEqual(ohms[12], 447e3, delta=0.1)
+        law = trim_law(ohms, ohms, 0.3)
+        for code in (0, 1, 2, 4, 8, 12, 16, 31):
+            with self.subTest(code=code):
+                self.assertAlmostEqual(law[code], 0.70 + 0.025 * code, delta=1e-6)
+
+    def test_switch_in_parallel(self):
+        segments = [(100e3, None), (10e3, 0)]
+        self.assertAlmostEqual(string_resistance(segments, {0: 10e3}, 0), 105e3)
+        self.assertAlmostEqual(string_resistance(segments, {0: 10e3}, 1), 110e3)
+        self.assertAlmostEqual(string_resistance(segments, {0: 10e3}, 0, {0: 1}), 110e3)
+
+    def test_rb_alone(self):
+        segments, switches = ideal_string()
+        rb = [string_resistance(segments, switches, code) for code in range(32)]
+        law = trim_law([1e6] * 32, rb, 0.3)
+        self.assertAlmostEqual(law[31], ((0.7 + 0.3 * 1.475) * 1.475) ** 0.5, delta=1e-6)
+        self.assertAlmostEqual(law[0], ((0.7 + 0.3 * 0.70) * 0.70) ** 0.5, delta=1e-6)
+
+    def test_bad_law_inputs_fail(self):
+        segments, switches = ideal_string()
+        ohms = [string_resistance(segments, switches, code) for code in range(32)]
+        for r1, rb in ((ohms[:31], ohms), (ohms, ohms[:5] + [-1.0] + ohms[6:]), (ohms[:3] + [float("nan")] + ohms[4:], ohms)):
+            with self.subTest(), self.assertRaises(ResultError):
+                trim_law(r1, rb, 0.3)
+
+
+class StringReading(unittest.TestCase):
+    def read(self, name):
+        bodies = netlists.subckt_bodies((CASES / "trim_string" / name).read_text())
+        return bench.trim_string(bodies, "test_string", "A", "B")
+
+    def test_known_string(self):
+        segments, switches = self.read("string.spice")
+        self.assertEqual([(name, bit) for name, _, _, bit in segments],
+                         [("XR0", 0), ("XR1", 1), ("XR2A", 2), ("XR2B", 2), ("XF", None)])
+        self.assertEqual(segments[4][2], "w=0.69 l=300")
+        self.assertEqual(sorted(switches), [0, 1, 2])
+        self.assertEqual(switches[0]["span"], ("a", "t1"))
+        self.assertEqual(len(switches[0]["lines"]), 2)
+        self.assertEqual([switches[bit]["closed_at"] for bit in range(3)], [0, 0, 1])
+
+    def test_bad_strings_fail(self):
+        for name in ("garbled_length.spice", "stray_gate.spice", "broken_chain.spice", "two_bits.spice"):
+            with self.subTest(name=name), self.assertRaises(ResultError):
+                self.read(name)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(ResultError):
+            bench.trim_string({}, "test_string", "A", "B")
+
+    def log(self, values):
+        return "\n".join(f"ohm_s_{part} = {value}" for part, value in values.items()) + "\nstrings done\n"
+
+    def test_ohms_from_the_log(self):
+        strings = {"s": self.read("string.spice")}
+        parts = {"seg0": 10e3, "seg1": 20e3, "seg2": 20e3, "seg3": 20e3, "seg4": 300e3,
+                 "switch0": 1e3, "switch1": 1e3, "switch2": 1e3}
+        ohms = bench.string_ohms(self.log(parts), strings)["s"]
+        self.assertAlmostEqual(ohms[0b00111], 300e3 + 10e3 + 20e3 + 40e3 * 1e3 / 41e3, delta=1e-6)
+        self.assertAlmostEqual(ohms[0b00000], 300e3 + 10e3 * 1e3 / 11e3 + 20e3 * 1e3 / 21e3 + 40e3, delta=1e-6)
+        for part, value in (("seg2", "nan"), ("switch1", "-5")):
+            with self.subTest(part=part), self.assertRaises(ResultError):
+                bench.string_ohms(self.log({**parts, part: value}), strings)
+        missing = dict(parts)
+        del missing["seg3"]
+        with self.assertRaises(ResultError):
+            bench.string_ohms(self.log(missing), strings)
 
 
 class Command(unittest.TestCase):
