@@ -435,3 +435,41 @@ the ccii_headroom row needs 4 UT plus 100 mV across each device.
   vin_ofs = 0, and 49.7, 53.3 and 46.3 dB at tt, slow and fast (`signoff sim signoff/olpf.toml psr
   response --corner tt,slow,fast --at vin_ofs=0 -j 2`, commit e8d6524). The crossings note gives
   the input ends.
+
+## Code-to-corner trim
+
+### Trial of the two ways
+
+Both ways were tried on scratch copies of the response run of commit 4929c2a (extracted core) at
+the two crossings that need the ends of the trim range, slow_fast_passives and fast_slow_passives
+of `sweeps/crossings.toml` (`signoff sim sweeps/crossings.toml response --corner slow_fast_passives`
+and the same at fast_slow_passives, then the decks rerun by ngspice with the resistor lengths
+scaled). The untrimmed mean of fc times k over codes 1 to 7 read 55.20 kHz and 29.21 kHz, so t was
+1.377 and 0.73. Way A scaled R, R1, Rb and every R_z by t. Way B scaled R by t, R1 by
+t + (t - 1) r_x / R1 (r_x / R1 taken as 0.45) and only the OTA's Rb, with the four NB gates of the
+OTA moved to a second bias. The loop delay was read from the phase of gm alpha_zp at 40 kHz against
+100 Hz, and R_z Cu from the C_L bank at 100 kHz (schematic bank, code 7), as the model's block
+deck reads them. The offset is 8 mismatch samples of the same seeds, V(N1) - V(VOUT).
+
+| figure | slow_fast_passives, t = 1.377 |  |  | fast_slow_passives, t = 0.73 |  |  |
+|---|---|---|---|---|---|---|
+|  | untrimmed | A | B | untrimmed | A | B |
+| tau (us) | 0.475 | 0.622 | 0.479 | 0.494 | 0.388 | 0.490 |
+| R_z Cu (us) | 0.594 | 0.737 | 0.594 | 0.784 | 0.587 | 0.784 |
+| tau - R_z Cu (us) | -0.119 | -0.115 | -0.115 | -0.290 | -0.199 | -0.294 |
+| code 0 against the mean of codes 1 to 7 (%) | +1.42 | +0.57 | +1.90 | -1.85 | -1.59 | -4.63 |
+| spread of codes 1 to 7 (%) | 0.70 | 0.50 | 0.13 | 0.30 | 0.25 | 1.57 |
+| peaking (dB) | 0.18 | 0.17 | 0.30 | 0 | 0 | 0 |
+| tuning ratio | 8.09 | 8.03 | 8.15 | 7.85 | 7.87 | 7.60 |
+| offset sigma (mV) | 1.88 | 2.01 | 2.74 | 2.58 | 2.38 | 1.92 |
+
+Way B fails at the fast end. With the conveyor left at its own speed, the corner rises by 1/t
+against a fixed Z- delay and X impedance, so C_b = tau_Z- / R1eff grows by 1/t and the codes part:
+at t = 0.73 fc times k runs from 37.66 kHz at code 0 to 39.67 kHz at code 7, which no single TRIM
+can bring within the 5% row once the half step and the temperature drift are added. It also leaves
+the residual where it was (-0.29 us) and scales the offset by t. Way A keeps every code together
+(codes 1 to 7 within 0.5%, code 0 within 1.6%), scales the residual by t (inside the 0.2 us budget
+at both ends) and holds the offset. Nothing else broke in either way: the bias guard held, and the
+conveyor and OTA supply current of way A at t = 0.73 rose by 36% (8.6 to 11.7 uA in the block
+deck, two biases included). The trim law serves, since the crossings need t from 0.73 to 1.39.
+We build way A: R, R1, Rb and a per-group R_z, each trimmed by the same 5-bit law.
