@@ -1,5 +1,5 @@
 * olpf response at codes 0 to 7
-.param vdd=1.8 vin_ofs=0 code=0
+.param vdd=1.8 vin_ofs=0 code=0 trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf_analog.spice
 .include ../cells/olpf_core.spice
@@ -7,9 +7,10 @@
 vdd vdd 0 {vdd}
 vin src 0 dc {vdd/2+vin_ofs} ac 1
 rsrc src vin 1k
-xdut vin vout conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_analog
+xdut vin vout conn0 conn1 conn2 hold0 hold1 hold2 trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_analog
 cload vout 0 1p
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code={code}
+xtrim trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_trim_levels trim={trim}
 xib xdut.xfilter.nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin

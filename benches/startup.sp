@@ -1,5 +1,5 @@
 olpf_bias start-up from a fast and a slow supply ramp, inside the analog IP
-.param vdd=1.8
+.param vdd=1.8 trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf_analog.spice
 .include ../cells/olpf_core.spice
@@ -17,12 +17,12 @@ efast vin_src_fast 0 supply_fast 0 0.5
 eslow vin_src_slow 0 supply_slow 0 0.5
 rfast vin_src_fast vin_fast 1k
 rslow vin_src_slow vin_slow 1k
-xfast vin_fast vout_fast conn0_fast conn1_fast conn2_fast hold0_fast hold1_fast hold2_fast ip_fast 0 olpf_analog
-xslow vin_slow vout_slow conn0_slow conn1_slow conn2_slow hold0_slow hold1_slow hold2_slow ip_slow 0 olpf_analog
+xfast vin_fast vout_fast conn0_fast conn1_fast conn2_fast hold0_fast hold1_fast hold2_fast trim0_fast trim1_fast trim2_fast trim3_fast trim4_fast ip_fast 0 olpf_analog
+xslow vin_slow vout_slow conn0_slow conn1_slow conn2_slow hold0_slow hold1_slow hold2_slow trim0_slow trim1_slow trim2_slow trim3_slow trim4_slow ip_slow 0 olpf_analog
 cfast vout_fast 0 1p
 cslow vout_slow 0 1p
 
-* CODE 0
+* CODE 0 AND TRIM
 xc0f 0 0 0 ip_fast ip_fast conn0_fast sky130_fd_sc_hd__buf_2
 xc1f 0 0 0 ip_fast ip_fast conn1_fast sky130_fd_sc_hd__buf_2
 xc2f 0 0 0 ip_fast ip_fast conn2_fast sky130_fd_sc_hd__buf_2
@@ -35,6 +35,8 @@ xc2s 0 0 0 ip_slow ip_slow conn2_slow sky130_fd_sc_hd__buf_2
 xh0s ip_slow 0 0 ip_slow ip_slow hold0_slow sky130_fd_sc_hd__buf_2
 xh1s ip_slow 0 0 ip_slow ip_slow hold1_slow sky130_fd_sc_hd__buf_2
 xh2s ip_slow 0 0 ip_slow ip_slow hold2_slow sky130_fd_sc_hd__buf_2
+xtrimf trim0_fast trim1_fast trim2_fast trim3_fast trim4_fast ip_fast 0 olpf_trim_levels trim={trim}
+xtrims trim0_slow trim1_slow trim2_slow trim3_slow trim4_slow ip_slow 0 olpf_trim_levels trim={trim}
 
 * IB PROBES
 * One more NB unit copies Ib, and its drain supply reads the current.

@@ -1,17 +1,13 @@
-.subckt olpf_analog VIN VOUT CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
-xfilter VIN VOUT VMID VMID FOLLOW FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_filter
+.subckt olpf_analog VIN VOUT CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+xfilter VIN VOUT VMID VMID FOLLOW FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS olpf_filter
 .ends
 
 * The mid-rail buffer and the follower close their loops one level up, so the loop-gain benches
 * can open them at VFB and FOLLOW_FB and keep every other connection.
-.subckt olpf_filter VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS
+.subckt olpf_filter VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 
 * INPUT RESISTOR
-* R = 447 kOhm in four res_high_po segments of 0.35 um width.
-xra VIN r_1 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
-xrb r_1 r_2 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
-xrc r_2 r_3 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
-xrd r_3 N1 VSS sky130_fd_pr__res_high_po_0p35 l=111.36
+xr VIN N1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS olpf_r
 
 * ACTIVE INDUCTOR
 xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core

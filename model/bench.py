@@ -80,17 +80,11 @@ def bank_instance(cell_text, instance, name, nodes):
     return f"{name} {' '.join(mapped)} {subckt} {' '.join(params)}"
 
 
-def input_resistor(analog_text):
-    """The res_high_po chain of R from VIN to N1, as a two-terminal subcircuit."""
-    _, lines = netlists.subckt_bodies(analog_text)["olpf_filter"]
-    chain = [line.split() for line in lines if "res_high_po" in line]
-    if not chain:
-        raise ResultError("no input resistor in olpf_filter")
-    body = []
-    for words in chain:
-        nodes = ["a" if node == "VIN" else "b" if node == "N1" else node for node in words[1:4]]
-        body.append(" ".join([words[0]] + nodes + words[4:]))
-    return ".subckt model_input_resistor a b VSS\n" + "\n".join(body) + "\n.ends\n"
+def require_cells(bodies, names):
+    """The blocks that the decks instantiate by name must be in the netlist that signoff wrote."""
+    missing = [name for name in names if name not in bodies]
+    if missing:
+        raise ResultError("the netlist has no " + ", ".join(missing))
 
 
 def classify(node, lookup):
@@ -385,11 +379,11 @@ def main():
     core_text = read(os.path.join(ROOT, "cells", "olpf_core.spice"))
     with open(os.path.join(directory, "bench_parts.spice"), "w") as handle:
         handle.write(bench_parts())
+    require_cells(bodies, ("olpf_r", "olpf_r1", "olpf_ccii", "olpf_ota", "olpf_bias"))
     network_caps, deck_caps = place_parasitics(bodies)
     nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "FOLLOW": "follow", "VSS": "0", "VDD": "vdd"}
     nodes.update({f"{kind}{bit}": f"{kind.lower()}{bit}" for kind in ("CONN", "HOLD") for bit in range(3)})
     with open(os.path.join(directory, "block_parts.spice"), "w") as handle:
-        handle.write(input_resistor(analog_text))
         handle.write(bank_instance(core_text, "xcl", "xcl", nodes) + "\n")
         handle.write(bank_instance(analog_text, "xcs", "xcs", nodes) + "\n")
         handle.write("* EXTRACTED PARASITICS OF OLPF_CORE\n" + deck_caps)

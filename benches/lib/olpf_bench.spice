@@ -17,6 +17,20 @@ xh1 h1 VSS VSS VDD VDD HOLD1 sky130_fd_sc_hd__buf_2
 xh2 h2 VSS VSS VDD VDD HOLD2 sky130_fd_sc_hd__buf_2
 .ends
 
+* STATIC TRIM THROUGH KIT BUFFERS
+.subckt olpf_trim_levels TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS trim=12
+vt0 t0 VSS {vdd*(trim-2*floor(trim/2))}
+vt1 t1 VSS {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2 VSS {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 t3 VSS {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt4 t4 VSS {vdd*floor(trim/16)}
+xt0 t0 VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
+xt1 t1 VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
+xt2 t2 VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
+xt3 t3 VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
+xt4 t4 VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
+.ends
+
 * BIAS CURRENT PROBE
 * One NB unit copies Ib from the sense node D, loading NB with a gate only. The deck holds D at
 * mid-rail with a source of its own, which then reads -Ib and keeps the supply current the IP's.

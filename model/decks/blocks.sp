@@ -1,5 +1,5 @@
 * olpf blocks at one corner: port admittances, noise and bank admittances for the model
-.param vin_ofs=0 code=0
+.param vin_ofs=0 code=0 trim=12
 
 * CONVEYOR WITH R1
 * Y, ZP and ZN with the far end of R1 are held, so X is the only free node and sits where the
@@ -33,7 +33,8 @@ hotanoisesum otan_sum 0 poly(2) votaoutp votaoutn 0 1 1
 * INPUT RESISTOR
 vrin r_in 0 dc {vdd/2+vin_ofs} ac 0
 vrn1 r_n1 0 dc {vdd/2+vin_ofs} ac 0
-xr r_in r_n1 0 model_input_resistor
+xr r_in r_n1 trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_r
+xtrim trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_trim_levels trim={trim}
 
 * R1 ALONE
 * One copy carries 10 mV for its value, the other is open behind 1 pF for the noise check.
