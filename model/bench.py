@@ -285,23 +285,24 @@ def trim_string(bodies, cell, first, last):
     return segments, switches
 
 
-def strings_deck(strings):
+def strings_deck(strings, levels):
     """Deck body that measures every segment and every closed bypass switch of the strings.
 
-    Each part sits between two sources 10 mV apart at mid-rail, where the strings of R and R1
-    sit. A switch keeps its own devices, with its gates driven to conduct.
+    Each part sits between two sources 10 mV apart about the level of its string. A switch keeps
+    its own devices, with its gates driven to conduct.
     """
     lines = ["vdd vdd 0 {vdd}"]
     prints = []
     for string, (segments, switches) in strings.items():
+        level = levels[string]
         for index, (_, model, sizes, _) in enumerate(segments):
             part = f"{string}_seg{index}"
-            lines += [f"va_{part} a_{part} 0 {{vdd/2+0.005}}", f"vb_{part} b_{part} 0 {{vdd/2-0.005}}",
+            lines += [f"va_{part} a_{part} 0 {{{level}+0.005}}", f"vb_{part} b_{part} 0 {{{level}-0.005}}",
                       f"x{part} a_{part} b_{part} 0 {model} {sizes}"]
             prints.append(part)
         for bit, switch in switches.items():
             part = f"{string}_switch{bit}"
-            lines += [f"va_{part} a_{part} 0 {{vdd/2+0.005}}", f"vb_{part} b_{part} 0 {{vdd/2-0.005}}"]
+            lines += [f"va_{part} a_{part} 0 {{{level}+0.005}}", f"vb_{part} b_{part} 0 {{{level}-0.005}}"]
             for number, line in enumerate(switch["lines"]):
                 plain, _ = device_words(line)
                 params = " ".join(word for word in line.split() if "=" in word)
@@ -344,8 +345,9 @@ def string_ohms(log_text, strings):
     return ohms
 
 
-# The strings whose trim sets the corner, as cell and end ports.
-TRIM_STRINGS = {"r1": ("olpf_r1", "A", "B"), "rb": ("olpf_bias", "reference", "shifted")}
+# The strings whose trim sets the corner, as cell, end ports and the level at which the string sits,
+# since the switches' on-resistance depends on it. Rb sits near 0.45 V, R1 at mid-rail.
+TRIM_STRINGS = {"r1": ("olpf_r1", "A", "B", "vdd/2"), "rb": ("olpf_bias_trim", "reference", "shifted", "0.45")}
 
 # r_x over R1eff. The conveyor's X resistance follows Rb, so it only weighs R1's trim against Rb's.
 RX_SHARE = 0.3
@@ -353,13 +355,14 @@ RX_SHARE = 0.3
 
 def trim_ohms(bodies, includes, directory, name="strings"):
     """R1 and Rb at every TRIM code, from their segments and switches simulated as blocks."""
-    strings = {string: trim_string(bodies, *where) for string, where in TRIM_STRINGS.items()}
+    strings = {string: trim_string(bodies, *where[:3]) for string, where in TRIM_STRINGS.items()}
+    levels = {string: where[3] for string, where in TRIM_STRINGS.items()}
     deck_path = os.path.join(directory, name + ".sp")
     log_path = os.path.join(directory, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write("* olpf trimmed strings as blocks\n")
         handle.write("".join(f".include {path}\n" for path in includes))
-        handle.write(strings_deck(strings))
+        handle.write(strings_deck(strings, levels))
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", deck_path], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
     log_text = read(log_path)

@@ -196,6 +196,18 @@ class StringReading(unittest.TestCase):
         with self.assertRaises(ResultError):
             bench.trim_string({}, "test_string", "A", "B")
 
+    def test_deck_drives_every_switch_on(self):
+        deck = bench.strings_deck({"s": self.read("string.spice")}, {"s": "0.45"})
+        lines = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith(("x", "v"))}
+        self.assertEqual(lines["xs_seg4"][1:6], ["a_s_seg4", "b_s_seg4", "0", "sky130_fd_pr__res_high_po_0p69", "w=0.69"])
+        self.assertEqual(lines["va_s_seg0"][3], "{0.45+0.005}")
+        # bit 0: the nfet on the inverted bit and the pfet on the bit, its well on the string
+        self.assertEqual(lines["xs_switch0_0"][1:5], ["a_s_switch0", "vdd", "b_s_switch0", "0"])
+        self.assertEqual(lines["xs_switch0_1"][1:5], ["b_s_switch0", "0", "a_s_switch0", "a_s_switch0"])
+        # bit 2: an nfet straight on the bit
+        self.assertEqual(lines["xs_switch2_0"][1:5], ["a_s_switch2", "vdd", "b_s_switch2", "0"])
+        self.assertIn('echo "ohm_s_switch2 = $&ohm_s_switch2"', deck)
+
     def log(self, values):
         return "\n".join(f"ohm_s_{part} = {value}" for part, value in values.items()) + "\nstrings done\n"
 
