@@ -347,7 +347,7 @@ def string_ohms(log_text, strings):
 
 # The strings whose trim sets the corner, as cell, end ports and the level at which the string sits,
 # since the switches' on-resistance depends on it. Rb sits near 0.45 V, R1 at mid-rail.
-TRIM_STRINGS = {"r1": ("olpf_r1", "A", "B", "vdd/2"), "rb": ("olpf_bias_trim", "reference", "shifted", "0.45")}
+TRIM_STRINGS = {"r1": ("olpf_r1_trim", "A", "B", "vdd/2"), "rb": ("olpf_bias_trim", "reference", "shifted", "0.45")}
 
 # r_x over R1eff. The conveyor's X resistance follows Rb, so it only weighs R1's trim against Rb's.
 RX_SHARE = 0.3
@@ -632,6 +632,14 @@ def main():
         print(f"corner_error_code{code}_pct = {error:+.3f}")
     print(f"model_tuning_ratio = {model_fc[0] / model_fc[7]:.4f}")
     print(f"corner_error_pct = {max(errors):.4f}")
+
+    # TRIM LAW
+    # Every code's corner moves as 1/t, with t from R1 and Rb at each TRIM code.
+    ohms = trim_ohms(bodies, [env["SIGNOFF_HEADER"]], directory)
+    law = trim_law(ohms["r1"], ohms["rb"], RX_SHARE)
+    for trim in (0, 31):
+        print(f"model_trim{trim}_t = {law[trim]:.4f}")
+        print(f"model_fc0_trim{trim}_hz = {model_fc[0] / law[trim]:.1f}")
 
     # CLOSED FORM WITH THE BLOCK PARAMETERS
     low = int(np.argmin(np.abs(freqs - 100)))
