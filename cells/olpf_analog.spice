@@ -17,11 +17,14 @@ xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core
 * about 0.5 pF more for the Z- delay, whose current at VOUT acts as tau/R1eff of extra capacitance
 * there. The off groups wait at FOLLOW, a copy of VOUT, so that a code change moves no charge.
 xcs VOUT VSS FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.81
-xfollow VOUT FOLLOW FOLLOW_FB VDD VSS NB olpf_follow
+xfollow VOUT FOLLOW FOLLOW_FB VDD VSS NBV olpf_follow
 
 * BIAS AND MID-RAIL
-xbias VDD VSS NB PB olpf_bias
-xvmid VMID VFB VDD VSS NB olpf_vmid
+* The core has a bias of its own whose Rb takes the trim, so every time constant of the conveyor
+* and the OTA scales with R, R1 and R_z. The buffer and the follower keep the untrimmed bias.
+xbias VDD VSS NB PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 olpf_bias_trim
+xbiasv VDD VSS NBV PBV olpf_bias
+xvmid VMID VFB VDD VSS NBV olpf_vmid
 
 * WIRE LOAD ESTIMATES
 xwvin VIN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

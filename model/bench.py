@@ -379,7 +379,7 @@ def main():
     core_text = read(os.path.join(ROOT, "cells", "olpf_core.spice"))
     with open(os.path.join(directory, "bench_parts.spice"), "w") as handle:
         handle.write(bench_parts())
-    require_cells(bodies, ("olpf_r", "olpf_r1", "olpf_ccii", "olpf_ota", "olpf_bias"))
+    require_cells(bodies, ("olpf_r", "olpf_r1", "olpf_ccii", "olpf_ota", "olpf_bias_trim"))
     network_caps, deck_caps = place_parasitics(bodies)
     nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "FOLLOW": "follow", "VSS": "0", "VDD": "vdd"}
     nodes.update({f"{kind}{bit}": f"{kind.lower()}{bit}" for kind in ("CONN", "HOLD") for bit in range(3)})

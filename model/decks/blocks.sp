@@ -10,7 +10,7 @@ vccvout ccii_vout 0 dc {vdd/2+vin_ofs} ac 0
 iccx 0 ccii_x dc 0 ac 0
 xccii ccii_y ccii_x ccii_zp ccii_vout vdd 0 nbc pbc olpf_ccii
 xr1 ccii_x ccii_vout 0 olpf_r1
-xbiasc vdd 0 nbc pbc olpf_bias
+xbiasc vdd 0 nbc pbc trim0 trim1 trim2 trim3 trim4 olpf_bias_trim
 hccnoisezp ccn_zp 0 vcczp 1
 hccnoisevout ccn_vout 0 vccvout 1
 hccnoisesum ccn_sum 0 poly(2) vcczp vccvout 0 1 1
@@ -23,7 +23,7 @@ votainp ota_inp 0 dc {vdd/2} ac 0
 votaoutp ota_outp 0 dc {vdd/2+vin_ofs} ac 0
 votaoutn ota_outn 0 dc {vdd/2+vin_ofs} ac 0
 xota ota_inp vmid ota_outp ota_outn vdd 0 nbo olpf_ota
-xbiaso vdd 0 nbo pbo olpf_bias
+xbiaso vdd 0 nbo pbo trim0 trim1 trim2 trim3 trim4 olpf_bias_trim
 xibo nbo isenseo 0 olpf_ib_probe
 vibo isenseo 0 {vdd/2}
 hotanoisep otan_p 0 votaoutp 1
