@@ -1,16 +1,17 @@
 * olpf_core active inductor as a two-port, codes 0 to 7
-.param vdd=1.8 code=0
+.param vdd=1.8 code=0 trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf_bias.spice
 .include ../cells/olpf_core.spice
 
 vdd vdd 0 {vdd}
 xbias vdd 0 nb pb olpf_bias
-xdut n1 vout vmid conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 nb pb olpf_core
+xdut n1 vout vmid conn0 conn1 conn2 hold0 hold1 hold2 trim0 trim1 trim2 trim3 trim4 vdd 0 nb pb olpf_core
 vmid vmid 0 {vdd/2}
 vout vout 0 {vdd/2}
 iin 0 n1 dc 0 ac 1
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code={code}
+xtrim trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_trim_levels trim={trim}
 xib nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin

@@ -1,5 +1,5 @@
 * olpf_core node capacitance at VC and VOUT, for the fixed-unit trims
-.param vdd=1.8 code=0 probe_vout=0
+.param vdd=1.8 code=0 probe_vout=0 trim=12
 .include lib/olpf_bench.spice
 .include ../cells/olpf_bias.spice
 .include ../cells/olpf_core.spice
@@ -8,7 +8,7 @@
 * capacitance from the injection source. For the VOUT reading VOUT is let go through 1 GOhm.
 vdd vdd 0 {vdd}
 xbias vdd 0 nb pb olpf_bias
-xdut n1 vout vmid conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 nb pb olpf_core
+xdut n1 vout vmid conn0 conn1 conn2 hold0 hold1 hold2 trim0 trim1 trim2 trim3 trim4 vdd 0 nb pb olpf_core
 vmid vmid 0 {vdd/2}
 vn1 n1 0 {vdd/2}
 rvout vout vhold {1m + probe_vout * 1g}
@@ -16,6 +16,7 @@ vvout vhold 0 {vdd/2}
 ivc 0 xdut.vc dc 0 ac {1-probe_vout}
 ivout 0 vout dc 0 ac {probe_vout}
 xcode conn0 conn1 conn2 hold0 hold1 hold2 vdd 0 olpf_code_levels code={code}
+xtrim trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_trim_levels trim={trim}
 xib nb isense 0 olpf_ib_probe
 vib isense 0 {vdd/2}
 xk kelvin 0 olpf_kelvin

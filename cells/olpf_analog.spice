@@ -10,7 +10,7 @@ xfilter VIN VOUT VMID VMID FOLLOW FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRI
 xr VIN N1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS olpf_r
 
 * ACTIVE INDUCTOR
-xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB olpf_core
+xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS NB PB olpf_core
 
 * SHUNT CAPACITOR BANK
 * The trim takes out the parasitic at VOUT, the 1 pF load and the follower's input included, and

@@ -1,10 +1,10 @@
-.subckt olpf_core N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS NB PB
+.subckt olpf_core N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS NB PB
 
 * CURRENT CONVEYOR
 xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
 
 * R1
-xr1 X VOUT VSS olpf_r1
+xr1 X VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS olpf_r1_trim
 
 * TRANSCONDUCTOR
 xota VC VMID VOUT N1 VDD VSS NB olpf_ota

@@ -321,6 +321,29 @@ set olpf_devices(olpf_bank_switches) {
   XSH2d/XP  pl  1     0.35  1 1  G2      HOLD2P  HOLDV   HOLDV
 }
 
+set olpf_devices(olpf_r1_trim) {
+  XRN0     nl     4  0.15  1 1  B       N0G     U1      VSS
+  XRP0     pl     8  0.35  1 1  B       TRIM0   U1      B
+  XRN1     nl     4  0.15  1 1  U1      N1G     U3      VSS
+  XRP1     pl     8  0.35  1 1  U1      TRIM1   U3      B
+  XRN2     nl     4  0.15  1 1  U3      N2G     U7      VSS
+  XRP2     pl     8  0.35  1 1  U3      TRIM2   U7      B
+  XRN3     nl     4  0.15  1 1  U7      N3G     U15     VSS
+  XRP3     pl     8  0.35  1 1  U7      TRIM3   U15     B
+  XRN4     nl     4  0.15  1 1  U15     N4G     U31     VSS
+  XRP4     pl     8  0.35  1 1  U15     TRIM4   U31     B
+  XRI0N    n   0.42  0.15  1 1  N0G     TRIM0   VSS     VSS
+  XRI0P    p   0.84  0.15  1 1  N0G     TRIM0   VDD     VDD
+  XRI1N    n   0.42  0.15  1 1  N1G     TRIM1   VSS     VSS
+  XRI1P    p   0.84  0.15  1 1  N1G     TRIM1   VDD     VDD
+  XRI2N    n   0.42  0.15  1 1  N2G     TRIM2   VSS     VSS
+  XRI2P    p   0.84  0.15  1 1  N2G     TRIM2   VDD     VDD
+  XRI3N    n   0.42  0.15  1 1  N3G     TRIM3   VSS     VSS
+  XRI3P    p   0.84  0.15  1 1  N3G     TRIM3   VDD     VDD
+  XRI4N    n   0.42  0.15  1 1  N4G     TRIM4   VSS     VSS
+  XRI4P    p   0.84  0.15  1 1  N4G     TRIM4   VDD     VDD
+}
+
 # PLACEMENT
 # Rows from the bottom up. A name given n times is placed as n units, and ~NAME is a dummy of
 # one unit of NAME with every terminal on the rail.
@@ -329,6 +352,10 @@ set olpf_rows(olpf_bank_switches) {
    XSC0/XN XSH0/XN XSC1a/XN XSC1b/XN XSH1a/XN XSH1b/XN XSC2a/XN XSC2b/XN XSC2c/XN XSC2d/XN XSH2a/XN XSH2b/XN XSH2c/XN XSH2d/XN}
   {XDC0/XP1 XDC0/XP2 XDH0/XP1 XDH0/XP2 XDC1/XP1 XDC1/XP2 XDH1/XP1 XDH1/XP2 XDC2/XP1 XDC2/XP2 XDH2/XP1 XDH2/XP2
    XSC0/XP XSH0/XP XSC1a/XP XSC1b/XP XSH1a/XP XSH1b/XP XSC2a/XP XSC2b/XP XSC2c/XP XSC2d/XP XSH2a/XP XSH2b/XP XSH2c/XP XSH2d/XP}
+}
+
+set olpf_rows(olpf_r1_trim) {
+  {XRN0 XRP0 XRN1 XRP1 XRN2 XRP2 XRN3 XRP3 XRN4 XRP4 XRI0N XRI0P XRI1N XRI1P XRI2N XRI2P XRI3N XRI3P XRI4N XRI4P}
 }
 
 set olpf_rows(olpf_ota) {
@@ -371,17 +398,20 @@ set olpf_rows(olpf_ccii) {
 # Each block port and the core net it lands on. The other nets of a block stay inside it.
 set olpf_ports(olpf_bank_switches) {TOP VC HOLDV VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2
   HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 G0 G0 G1 G1 G2 G2 VDD VDD VSS VSS}
+set olpf_ports(olpf_r1_trim) {B VOUT TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4 VDD VDD VSS VSS}
 set olpf_ports(olpf_ota) {INP VC INN VMID OUTP VOUT OUTN N1 VDD VDD VSS VSS NB NB}
 set olpf_ports(olpf_ccii) {Y N1 X X ZP VC ZN VOUT VDD VDD VSS VSS NB NB PB PB}
 set olpf_ports(olpf_core) {N1 N1 VOUT VOUT VMID VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2
-  HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 VDD VDD VSS VSS NB NB PB PB}
+  HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4
+  VDD VDD VSS VSS NB NB PB PB}
 
 # PASSIVE CELLS
 # layout/olpf_bank_rz.tcl and layout/olpf_r1.tcl draw these cells and give each pin's layer and box
 # in olpf_pins(CELL,PIN), in um. The body of R1 is the substrate, tied by the VSS taps.
 set olpf_passives {
   xcl_array olpf_bank_rz_array {TOP VC G0 G0 G1 G1 G2 G2 RET VMID}
-  xr1       olpf_r1            {A X B VOUT}
+  xr1       olpf_r1_trim       {A X B VOUT U1 olpf_r1_trim/U1 U3 olpf_r1_trim/U3 U7 olpf_r1_trim/U7
+                                U15 olpf_r1_trim/U15 U31 olpf_r1_trim/U31}
 }
 
 # DRAWING RULES
@@ -540,9 +570,8 @@ proc add_channel {straps right row_top} {
   lappend rows [list $right $straps $tracks $shields]
 }
 
-proc add_row {entries} {
+proc add_row {entries {x 0} {shared 0}} {
   global y_next gap cells
-  set x 0
   set straps {}
   set top $y_next
   foreach entry $entries {
@@ -558,6 +587,7 @@ proc add_row {entries} {
     set x [expr {$x + $x1 - $x0 + $gap}]
     set top [expr {max($top, $y_next + $y1 - $y0)}]
   }
+  if {$shared} {return [list $straps [expr {$x - $gap}] $top]}
   add_channel $straps [expr {$x - $gap}] $top
 }
 
@@ -656,11 +686,12 @@ proc pin_via {layer x y} {
   }
 }
 
-proc add_passive_row {} {
+proc add_passive_row {{below {}}} {
   global olpf_passives olpf_pins y_next gap passive_bbox rows
   set x 0
   set placed {}
-  set straps {}
+  lassign [expr {$below eq {} ? [list {} 0 $y_next] : $below}] row_straps row_right row_top
+  set straps $row_straps
   foreach {instance cell pins} $olpf_passives {
     if {![info exists passive_bbox($cell)]} continue
     lassign $passive_bbox($cell) x0 y0 x1 y1
@@ -672,9 +703,9 @@ proc add_passive_row {} {
     set x [expr {$x + $x1 - $x0 + $gap}]
   }
   if {$placed eq {}} return
-  add_channel $straps [expr {$x - $gap}] $y_next
+  add_channel $straps [expr {max($x - $gap, $row_right)}] $row_top
 
-  set straps {}
+  set straps $row_straps
   foreach {instance cell ox y0 pins} $placed {
     set oy [expr {$y_next - $y0}]
     place $cell $instance $ox $oy
@@ -687,6 +718,13 @@ proc add_passive_row {} {
     }
   }
   lset rows end 1 $straps
+
+  # Straps of two nets in one channel must not share an x, since each runs straight to its track.
+  foreach {net x y} $straps {
+    foreach {other ox oy} $straps {
+      if {$net ne $other && abs($x - $ox) < 420} {error "passive channel: $net and $other straps meet at x = $x"}
+    }
+  }
 }
 
 # WIRING
@@ -759,6 +797,8 @@ proc wire {ports} {
     set bottom($rail) [expr {[tcl::mathfunc::min {*}$ys] - 1400}]
     set top($rail) [expr {[tcl::mathfunc::max {*}$ys] + 200}]
   }
+  # The VDD plane's via sits 400 nm over its track, so the column covers it where the top channel has VDD.
+  set top(VDD) [expr {$top(VDD) + 400}]
   dict for {net x} $column {
     set ys [dict get $channels $net]
     if {$net in {VSS VDD}} {
@@ -806,6 +846,7 @@ if {$olpf_top eq "olpf_core"} {
 
 set block_entries {}
 foreach block $blocks {lappend block_entries {*}[block_rows $block]}
+if {$olpf_top eq "olpf_core"} {set switch_entries [lindex [block_rows olpf_r1_trim] 0]}
 set supply_side [find_supply_side [lsearch -all -inline -not $blocks olpf_bank_switches]]
 
 load $olpf_top -silent
@@ -813,10 +854,22 @@ set rows {}
 set y_next 0
 
 foreach entries $block_entries {add_row $entries}
+# R1's switches sit in one row past the right end of the passive row, so no strap of theirs meets a
+# passive pin, and they share the passive row's channel, which keeps the string's nodes off the spine.
+if {$olpf_top eq "olpf_core"} {
+  set r1_switch_x 0
+  foreach {instance cell pins} $olpf_passives {
+    if {[info exists passive_bbox($cell)]} {
+      lassign $passive_bbox($cell) x0 y0 x1 y1
+      set r1_switch_x [expr {$r1_switch_x + $x1 - $x0 + $gap}]
+    }
+  }
+  set switch_row [add_row $switch_entries $r1_switch_x 1]
+}
 
 # The C_L array and R1 take the top row. Without their scripts the row stays empty, and the nets
 # of their pins (VC, G0 to G2, VMID, X, VOUT) end on the spine.
-if {$olpf_top eq "olpf_core"} {add_passive_row}
+if {$olpf_top eq "olpf_core"} {add_passive_row $switch_row}
 wire $olpf_ports($olpf_top)
 
 file mkdir build/layout

@@ -102,7 +102,7 @@ def place_parasitics(bodies):
     """Extracted capacitors of olpf_core, placed on the network or inside the block decks by net name."""
     lookup = {}
     for instance, block in BLOCK_INSTANCES.items():
-        subckt = {"xccii": "olpf_ccii", "xr1": "olpf_r1", "xota": "olpf_ota", "xcl": "olpf_bank_rz"}[instance]
+        subckt = {"xccii": "olpf_ccii", "xr1": "olpf_r1_trim", "xota": "olpf_ota", "xcl": "olpf_bank_rz"}[instance]
         for node in netlists.hierarchical_nodes(bodies, subckt, instance):
             lookup[node.replace(".", "_")] = (block, node)
 
@@ -379,7 +379,7 @@ def main():
     core_text = read(os.path.join(ROOT, "cells", "olpf_core.spice"))
     with open(os.path.join(directory, "bench_parts.spice"), "w") as handle:
         handle.write(bench_parts())
-    require_cells(bodies, ("olpf_r", "olpf_r1", "olpf_ccii", "olpf_ota", "olpf_bias_trim"))
+    require_cells(bodies, ("olpf_r", "olpf_r1_trim", "olpf_ccii", "olpf_ota", "olpf_bias_trim"))
     network_caps, deck_caps = place_parasitics(bodies)
     nodes = {"VC": "cl_top", "VMID": "vmid", "VOUT": "cs_top", "FOLLOW": "follow", "VSS": "0", "VDD": "vdd"}
     nodes.update({f"{kind}{bit}": f"{kind.lower()}{bit}" for kind in ("CONN", "HOLD") for bit in range(3)})

@@ -1,5 +1,5 @@
 * olpf conveyor and transconductor DC errors under mismatch for the model offset
-.param vin_ofs=0
+.param vin_ofs=0 trim=12
 * Mismatch is switched on over the header's setting, and every device instance draws its own.
 .param MC_MM_SWITCH=1
 
@@ -12,12 +12,13 @@ vy y VSS dc {vdd/2+vin_ofs}
 vzp zp VSS dc {vdd/2}
 vvout vout VSS dc {vdd/2+vin_ofs}
 xccii y x zp vout VDD VSS nb pb olpf_ccii
-xr1 x vout VSS olpf_r1
+xr1 x vout t0 t1 t2 t3 t4 VDD VSS olpf_r1_trim
 vinp inp VSS dc {vdd/2}
 voutp outp VSS dc {vdd/2+vin_ofs}
 voutn outn VSS dc {vdd/2+vin_ofs}
 xota inp inp outp outn VDD VSS nb olpf_ota
-xbias VDD VSS nb pb olpf_bias
+xbias VDD VSS nb pb t0 t1 t2 t3 t4 olpf_bias_trim
+xtrim t0 t1 t2 t3 t4 VDD VSS olpf_trim_levels trim={trim}
 xib nb isense VSS olpf_ib_probe
 vib isense VSS {vdd/2}
 .ends
