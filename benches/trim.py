@@ -16,6 +16,7 @@ CODES = tuple(range(8))
 PICK_CODES = tuple(range(1, 8))
 PICK_TEMP = 27
 PICK_VDD = 1.8
+DESIGNED_SPAN = 0.025 * 31
 
 DECK = """* olpf whole IP AC at TRIM = {trim}, codes {codes}
 {includes}
@@ -118,6 +119,9 @@ def pick_trim(mean_hz, law):
     """
     if len(law) != 32 or any(not math.isfinite(t) or t <= 0 for t in law):
         raise ResultError("the trim law needs a positive t for each of the 32 codes")
+    # Untrimmed strings give a flat law, on which every code ties and the pick means nothing.
+    if max(law) - min(law) < 0.5 * DESIGNED_SPAN:
+        raise ResultError(f"the trim law spans {min(law):.4f} to {max(law):.4f}, under half of the designed span")
     wanted = law[RESET_TRIM] * mean_hz / NOMINAL_HZ
     best = min(range(len(law)), key=lambda trim: (abs(law[trim] - wanted), trim))
     return best, wanted

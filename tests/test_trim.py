@@ -95,6 +95,12 @@ class Pick(unittest.TestCase):
         self.assertEqual(trim.pick_trim(80e3, NOMINAL_LAW)[0], 31)
         self.assertEqual(trim.pick_trim(10e3, NOMINAL_LAW)[0], 0)
 
+    def test_flat_law_fails(self):
+        with self.assertRaises(ResultError):
+            trim.pick_trim(40e3, [1.0] * 32)
+        with self.assertRaises(ResultError):
+            trim.pick_trim(40e3, [1.0 + 0.01 * code for code in range(32)])
+
     def test_bad_law_fails(self):
         for law in (NOMINAL_LAW[:31], NOMINAL_LAW[:5] + [0.0] + NOMINAL_LAW[6:], NOMINAL_LAW[:5] + [float("nan")] + NOMINAL_LAW[6:]):
             with self.subTest(law=law[:6]), self.assertRaises(ResultError):
