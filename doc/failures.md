@@ -473,3 +473,20 @@ at both ends) and holds the offset. Nothing else broke in either way: the bias g
 conveyor and OTA supply current of way A at t = 0.73 rose by 36% (8.6 to 11.7 uA in the block
 deck, two biases included). The trim law serves, since the crossings need t from 0.73 to 1.39.
 We build way A: R, R1, Rb and a per-group R_z, each trimmed by the same 5-bit law.
+
+## TRIM through the logic, and the trim bench
+
+- **A flat trim law picked TRIM 0.** The first run of the trim bench came on a merge where only R
+  had its trim segments and R1 and Rb were still fixed strings. The law read from R1 and Rb was
+  then t = 1 at every code, every code tied, and the tie rule took TRIM 0, which shortened R alone
+  to 0.7 of its value and raised Q: trimmed_corner_error_pct 26.4 and trimmed_peaking_db 1.55 at tt
+  (`signoff sim signoff/olpf.toml trim --corner tt`, commit e609d76). The pick now fails on a law
+  that spans less than half of the designed 0.70 to 1.475 (commit 3d08a00), so untrimmed strings
+  stop the bench instead of printing a figure.
+- **Fast lands over the plan.** With R, R1 and Rb trimmed (commit 5a4d0af), fast picks TRIM 23
+  (t = 1.2746) at 27 C and 1.8 V, and at 85 C and 1.98 V reads trimmed_corner_error_pct 4.781,
+  inside the 5% row but over the 4% plan (`signoff sim signoff/olpf.toml trim --corner fast`).
+  Codes 1 to 7 land 2.9 to 3.1% low there, which is the drift of res_high_po from 27 to 85 C that
+  a one-point trim cannot follow, and code 0 a further 1.9% lower (trimmed_code0_spread_pct -1.91,
+  read as -0.16 us of residual delay). The C_L bank's R_z is not trimmed at that commit, so the
+  code 0 term may move once R_z goes per group. Not mended here.
