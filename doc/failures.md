@@ -440,16 +440,17 @@ the ccii_headroom row needs 4 UT plus 100 mV across each device.
 
 ### Trial of the two ways
 
-Both ways were tried on scratch copies of the response run of commit 4929c2a (extracted core) at
-the two crossings that need the ends of the trim range, slow_fast_passives and fast_slow_passives
-of `sweeps/crossings.toml` (`signoff sim sweeps/crossings.toml response --corner slow_fast_passives`
+Both ways were tried on scratch copies of the response run of commit 4929c2a (extracted core) at the
+two crossings that need the ends of the trim range, slow_fast_passives and fast_slow_passives of
+`sweeps/crossings.toml` (`signoff sim sweeps/crossings.toml response --corner slow_fast_passives`
 and the same at fast_slow_passives, then the decks rerun by ngspice with the resistor lengths
 scaled). The untrimmed mean of fc times k over codes 1 to 7 read 55.20 kHz and 29.21 kHz, so t was
-1.377 and 0.73. Way A scaled R, R1, Rb and every R_z by t. Way B scaled R by t, R1 by
-t + (t - 1) r_x / R1 (r_x / R1 taken as 0.45) and only the OTA's Rb, with the four NB gates of the
-OTA moved to a second bias. The loop delay was read from the phase of gm alpha_zp at 40 kHz against
-100 Hz, and R_z Cu from the C_L bank at 100 kHz (schematic bank, code 7), as the model's block
-deck reads them. The offset is 8 mismatch samples of the same seeds, V(N1) - V(VOUT).
+1.377 and 0.73. Way A scaled R, R1, Rb and every R_z by t. Way B scaled R by t, R1 by t + (t - 1)
+r_x / R1 (r_x / R1 taken as 0.45) and only the OTA's Rb, with the four NB gates of the OTA moved to
+a second bias. The loop delay was read from the phase of gm alpha_zp at 40 kHz against 100 Hz, and
+R_z Cu from the C_L bank at 100 kHz (schematic bank, code 7), as the model's block deck reads them.
+The offset is 8 mismatch samples of the same seeds, V(N1) - V(VOUT), from an operating point of the
+same decks, which ran at 1.8 V because the scratch copy dropped the corner's supply.
 
 | figure | slow_fast_passives, t = 1.377 |  |  | fast_slow_passives, t = 0.73 |  |  |
 |---|---|---|---|---|---|---|
@@ -473,3 +474,34 @@ at both ends) and holds the offset. Nothing else broke in either way: the bias g
 conveyor and OTA supply current of way A at t = 0.73 rose by 36% (8.6 to 11.7 uA in the block
 deck, two biases included). The trim law serves, since the crossings need t from 0.73 to 1.39.
 We build way A: R, R1, Rb and a per-group R_z, each trimmed by the same 5-bit law.
+
+A third run took way A without the R_z trim (R, R1 and Rb scaled, R_z as drawn). Code 0 read
++3.54% against the mean of codes 1 to 7 at slow_fast_passives and -4.49% at fast_slow_passives
+(codes 1 to 7 within 0.70% and 1.67%), and at tt with the decks of the tt response run (same
+commit) -4.50% at t = 0.70 and +1.33% at t = 1.475, against -0.93% and -1.88% with R_z scaled.
+Every time constant of the loop must scale by t together, so the R_z trim cannot be left out.
+
+### R_z trim does not fit lvt switches
+
+The per-group R_z of the C_L bank is 10.45 kOhm for the group of four. Switch Ron within 10% of it,
+as the plan asks, leaves about 0.21 kOhm for each of five closed switches. A pair of lvt gates at
+mid-rail reads about 17 kOhm um at slow (1 um nfet and 1 um pfet, 0.9 V, from a scratch deck of
+the kit devices), so each device would be some 80 um wide, and one closed nfet of that size puts
+about 100 fF of gate at VDD into VC against the 20 fF budget. Fewer trim bits only trade the size
+against a coarser zero. The R_z trim is therefore not built. R, R1 and Rb are trimmed (commits
+75d2338, b313d07, cea7c9d), so the branch runs way A less R_z. A resistor whose value follows the
+trimmed bias current, such as a weak-inversion device near zero VDS, would track tau by itself and
+needs no switch on VC.
+
+### R1 switch nodes on the spine
+
+The first layout of the trimmed R1 placed its switches in rows of their own below the conveyor.
+Each switch node then ran to a spine column and picked up 340 fF, and the code 0 corner at tt fell
+to 35.58 kHz (tuning ratio 7.22, `signoff sim signoff/olpf.toml response --corner tt --at
+vin_ofs=0` on the uncommitted layout), because R1's nodes delayed the X current into VOUT. Fix:
+the switches sit in one row beside the passive row and share its channel, so their nodes stay
+local (33 to 52 fF). Code 0 then read 38.69 kHz, -2.71% against the mean of codes 1 to 7, where it
+read -1.45% before the trim (tuning ratio 7.76 against 7.88, same command, commit cea7c9d). The
+rest of that shift is the switches' own capacitance along R1, which the C_S fixed-unit trim can
+take up. The shared channel also put a VDD track in the top channel, whose plane via stood 400 nm
+over the VDD column's end (met2.2, met2.5); the VDD column now reaches it.
