@@ -13,14 +13,15 @@ vrb rb 0 {vdd/2+level-0.001}
 xr ra rb t0 t1 t2 t3 t4 vdd 0 olpf_r
 vr1a r1a 0 {vdd/2+level}
 vr1b r1b 0 {vdd/2+level-0.001}
-xr1 r1a r1b t0 t1 t2 t3 t4 vdd 0 olpf_r1_trim
+xr1 r1a r1b t0 t1 t2 t3 t4 vwell vdd 0 olpf_r1_trim
 vla la 0 {vdd/2+level}
 vlb lb 0 {vdd/2+level}
 xrl la lb t0 t1 t2 t3 t4 vdd 0 olpf_r
 vl1a l1a 0 {vdd/2+level}
 vl1b l1b 0 {vdd/2+level}
-xr1l l1a l1b t0 t1 t2 t3 t4 vdd 0 olpf_r1_trim
+xr1l l1a l1b t0 t1 t2 t3 t4 vwell vdd 0 olpf_r1_trim
 xtrim t0 t1 t2 t3 t4 vdd 0 olpf_trim_levels trim={trim}
+vwell vwell 0 {vdd/2}
 
 .control
 * SWEEP

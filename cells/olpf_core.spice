@@ -4,7 +4,7 @@
 xccii N1 X VC VOUT VDD VSS NB PB olpf_ccii
 
 * R1
-xr1 X VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS olpf_r1_trim
+xr1 X VOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VMID VDD VSS olpf_r1_trim
 
 * TRANSCONDUCTOR
 xota VC VMID VOUT N1 VDD VSS NB olpf_ota

@@ -1,4 +1,4 @@
-.subckt olpf_r1_trim A B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+.subckt olpf_r1_trim A B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WELL VDD VSS
 
 * SEGMENTS
 * R1 + r_x sets R1eff = 1.0 MOhm at t = 1, and R1 scales by t with Rb. Every unit is 1/40 of R1,
@@ -66,17 +66,19 @@ XU58 U58 U57 VSS sky130_fd_pr__res_high_po_0p35 l=17.98
 XU59 A U58 VSS sky130_fd_pr__res_high_po_0p35 l=17.98
 
 * BYPASS SWITCHES
-* lvt transmission gates as in olpf_r. The wells sit on B, which C_S holds, so they add no path from VDD.
-XN0 B N0G U1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP0 B TRIM0 U1 B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN1 U1 N1G U3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 U1 TRIM1 U3 B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2 U3 N2G U7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 U3 TRIM2 U7 B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN3 U7 N3G U15 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 U7 TRIM3 U15 B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN4 U15 N4G U31 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP4 U15 TRIM4 U31 B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt transmission gates. An open pfet puts its whole gate on its well, so the wells sit on WELL
+* (VMID in the core) and not on VOUT, where two open gates at TRIM = 12 read about 48 fF from VDD.
+* The nfets are 1 um wide for the same reason, since a closed one puts its gate on the string.
+XN0 B N0G U1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP0 B TRIM0 U1 WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1 U1 N1G U3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 U1 TRIM1 U3 WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2 U3 N2G U7 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 U3 TRIM2 U7 WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3 U7 N3G U15 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 U7 TRIM3 U15 WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN4 U15 N4G U31 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 U15 TRIM4 U31 WELL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GATE INVERTERS
 XI0N N0G TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -322,16 +322,16 @@ set olpf_devices(olpf_bank_switches) {
 }
 
 set olpf_devices(olpf_r1_trim) {
-  XRN0     nl     4  0.15  1 1  B       N0G     U1      VSS
-  XRP0     pl     8  0.35  1 1  B       TRIM0   U1      B
-  XRN1     nl     4  0.15  1 1  U1      N1G     U3      VSS
-  XRP1     pl     8  0.35  1 1  U1      TRIM1   U3      B
-  XRN2     nl     4  0.15  1 1  U3      N2G     U7      VSS
-  XRP2     pl     8  0.35  1 1  U3      TRIM2   U7      B
-  XRN3     nl     4  0.15  1 1  U7      N3G     U15     VSS
-  XRP3     pl     8  0.35  1 1  U7      TRIM3   U15     B
-  XRN4     nl     4  0.15  1 1  U15     N4G     U31     VSS
-  XRP4     pl     8  0.35  1 1  U15     TRIM4   U31     B
+  XRN0     nl     1  0.15  1 1  B       N0G     U1      VSS
+  XRP0     pl     8  0.35  1 1  B       TRIM0   U1      WELL
+  XRN1     nl     1  0.15  1 1  U1      N1G     U3      VSS
+  XRP1     pl     8  0.35  1 1  U1      TRIM1   U3      WELL
+  XRN2     nl     1  0.15  1 1  U3      N2G     U7      VSS
+  XRP2     pl     8  0.35  1 1  U3      TRIM2   U7      WELL
+  XRN3     nl     1  0.15  1 1  U7      N3G     U15     VSS
+  XRP3     pl     8  0.35  1 1  U7      TRIM3   U15     WELL
+  XRN4     nl     1  0.15  1 1  U15     N4G     U31     VSS
+  XRP4     pl     8  0.35  1 1  U15     TRIM4   U31     WELL
   XRI0N    n   0.42  0.15  1 1  N0G     TRIM0   VSS     VSS
   XRI0P    p   0.84  0.15  1 1  N0G     TRIM0   VDD     VDD
   XRI1N    n   0.42  0.15  1 1  N1G     TRIM1   VSS     VSS
@@ -398,7 +398,7 @@ set olpf_rows(olpf_ccii) {
 # Each block port and the core net it lands on. The other nets of a block stay inside it.
 set olpf_ports(olpf_bank_switches) {TOP VC HOLDV VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2
   HOLD0 HOLD0 HOLD1 HOLD1 HOLD2 HOLD2 G0 G0 G1 G1 G2 G2 VDD VDD VSS VSS}
-set olpf_ports(olpf_r1_trim) {B VOUT TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4 VDD VDD VSS VSS}
+set olpf_ports(olpf_r1_trim) {B VOUT WELL VMID TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4 VDD VDD VSS VSS}
 set olpf_ports(olpf_ota) {INP VC INN VMID OUTP VOUT OUTN N1 VDD VDD VSS VSS NB NB}
 set olpf_ports(olpf_ccii) {Y N1 X X ZP VC ZN VOUT VDD VDD VSS VSS NB NB PB PB}
 set olpf_ports(olpf_core) {N1 N1 VOUT VOUT VMID VMID CONN0 CONN0 CONN1 CONN1 CONN2 CONN2

@@ -182,7 +182,7 @@ C8 net_9 VSS 1e-12
 xpya pyd Y phigh phigh sky130_fd_pr__pfet_01v8_lvt w=60 l=2
 xm1 dn dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends
-.subckt olpf_r1_trim A B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+.subckt olpf_r1_trim A B TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 WELL VDD VSS
 XU1 U1 B VSS sky130_fd_pr__res_high_po_0p35 l=17.98
 XN0 B N0G U1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 .ends

@@ -9,7 +9,7 @@ vcczp ccii_zp 0 dc {vdd/2} ac 0
 vccvout ccii_vout 0 dc {vdd/2+vin_ofs} ac 0
 iccx 0 ccii_x dc 0 ac 0
 xccii ccii_y ccii_x ccii_zp ccii_vout vdd 0 nbc pbc olpf_ccii
-xr1 ccii_x ccii_vout trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_r1_trim
+xr1 ccii_x ccii_vout trim0 trim1 trim2 trim3 trim4 vmid vdd 0 olpf_r1_trim
 xbiasc vdd 0 nbc pbc trim0 trim1 trim2 trim3 trim4 olpf_bias_trim
 hccnoisezp ccn_zp 0 vcczp 1
 hccnoisevout ccn_vout 0 vccvout 1
@@ -40,9 +40,9 @@ xtrim trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_trim_levels trim={trim}
 * One copy carries 10 mV for its value, the other is open behind 1 pF for the noise check.
 vr1da r1d_a 0 dc {vdd/2+0.01}
 vr1db r1d_b 0 dc {vdd/2}
-xr1value r1d_a r1d_b trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_r1_trim
+xr1value r1d_a r1d_b trim0 trim1 trim2 trim3 trim4 vmid vdd 0 olpf_r1_trim
 vr1a r1_a 0 dc {vdd/2} ac 0
-xr1check r1_a r1_b trim0 trim1 trim2 trim3 trim4 vdd 0 olpf_r1_trim
+xr1check r1_a r1_b trim0 trim1 trim2 trim3 trim4 vmid vdd 0 olpf_r1_trim
 cr1check r1_b 0 1p
 
 * BANKS

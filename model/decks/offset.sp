@@ -12,7 +12,8 @@ vy y VSS dc {vdd/2+vin_ofs}
 vzp zp VSS dc {vdd/2}
 vvout vout VSS dc {vdd/2+vin_ofs}
 xccii y x zp vout VDD VSS nb pb olpf_ccii
-xr1 x vout t0 t1 t2 t3 t4 VDD VSS olpf_r1_trim
+xr1 x vout t0 t1 t2 t3 t4 well VDD VSS olpf_r1_trim
+vwell well VSS dc {vdd/2}
 vinp inp VSS dc {vdd/2}
 voutp outp VSS dc {vdd/2+vin_ofs}
 voutn outn VSS dc {vdd/2+vin_ofs}
