@@ -505,3 +505,17 @@ read -1.45% before the trim (tuning ratio 7.76 against 7.88, same command, commi
 rest of that shift is the switches' own capacitance along R1, which the C_S fixed-unit trim can
 take up. The shared channel also put a VDD track in the top channel, whose plane via stood 400 nm
 over the VDD column's end (met2.2, met2.5); the VDD column now reaches it.
+
+### Supply rejection through the R1 switches
+
+With the first trimmed R1 (commit cea7c9d) psr_100k read 42.99 dB at tt against 51.00 dB before
+the trim, psr_10m 46.12 dB against 59.43 dB (the 50 dB stretch missed), and psr_100k 39.53 dB at
+slow_fast_passives and +50 mV, under the 40 dB row (`signoff sim signoff/olpf.toml psr --corner
+tt` and `signoff sim signoff/olpf_crossings.toml psr --corner slow_fast_passives`). Static gate
+levels from a quiet source on R1's switches alone, in a scratch copy of the tt deck, gave 48.20 and
+54.54 dB, and the same on the switches of R made no change. An open pfet puts its whole gate on its
+well, and the wells sat on VOUT, so the two open switches at TRIM = 12 coupled about 48 fF from VDD
+into VOUT, and each closed 4 um nfet about 7 fF more. Fix (commit c1406c0): the wells sit on VMID
+and the nfets are 1 um wide. psr_100k then read 47.86 dB and psr_10m 53.78 dB at tt and vin_ofs = 0,
+and psr_100k 43.35 dB at slow_fast_passives and +50 mV (same commands with `--at vin_ofs`). The
+3 dB at 100 kHz and 5.6 dB at 10 MHz still missing against the untrimmed IP are not traced yet.
