@@ -5,8 +5,9 @@
 .include ../cells/olpf_r1_trim.spice
 
 * STRINGS UNDER TEST
-* Each string carries 1 mV for its value. A second copy of each has both ends at the same level,
-* so its end sources read only what leaks out of the string.
+* Each string carries 1 mV for its value, read from the current in at one end and out at the other,
+* so that what leaks into the wells drops out. A second copy of each has both ends at the same level,
+* so its end sources read only that leakage.
 vdd vdd 0 {vdd}
 vra ra 0 {vdd/2+level}
 vrb rb 0 {vdd/2+level-0.001}
@@ -36,8 +37,8 @@ foreach offset -0.1 -0.05 0 0.05 0.1
   alterparam level=$offset
   reset
   op
-  let r_now[index] = 0.001 / i(vrb)
-  let r1_now[index] = 0.001 / i(vr1b)
+  let r_now[index] = 0.002 / (i(vrb) - i(vra))
+  let r1_now[index] = 0.002 / (i(vr1b) - i(vr1a))
   let leak[2 * index] = abs(i(vla) + i(vlb)) + abs(i(vl1a) + i(vl1b))
   alterparam trim=31
   reset
