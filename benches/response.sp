@@ -49,7 +49,14 @@ foreach k 0 1 2 3 4 5 6 7
   let fc_error_pct = 100 * abs(fc$k - nominal) / nominal
   let peaking_db = gain_max$k - gain_dc$k
   let fc_phase_deg = phase$k * 180 / pi
+  let fc_stop = 20 * fc$k
   print fc_error_pct peaking_db fc_phase_deg
+
+  * STOPBAND
+  * The least attenuation from 20 times this code's corner up to 100 MHz, against the 100 Hz gain.
+  meas ac stop_max$k max vdb(vout) from=$&fc_stop to=100meg
+  let stopband_db = gain_dc$k - stop_max$k
+  print stopband_db
   let fc_hz = fc$k
   set fc$k = "$&fc_hz"
 end
