@@ -435,3 +435,47 @@ the ccii_headroom row needs 4 UT plus 100 mV across each device.
   vin_ofs = 0, and 49.7, 53.3 and 46.3 dB at tt, slow and fast (`signoff sim signoff/olpf.toml psr
   response --corner tt,slow,fast --at vin_ofs=0 -j 2`, commit e8d6524). The crossings note gives
   the input ends.
+
+## Fast Z- path and the stopband
+
+The stopband row (least attenuation from 20 times each code's corner up to 100 MHz) reads 43.98 dB
+at tt, 42.77 dB at slow and 45.08 dB at fast on the extracted core, worst at codes 2 and 3, where the
+response at 20 times the corner sits 8 dB over the ideal second order (`signoff sim
+signoff/olpf.toml response --corner tt`, and `--corner slow --at vin_ofs=0`, `--corner fast --at
+vin_ofs=0`, commit 16da235). The Z- delay reads 0.487, 0.633 and 0.403 us at tt, slow and fast
+(`signoff sim signoff/olpf.toml ccii_dc --corner tt`, then slow and fast, commit 16da235). By
+C_b / C_S times N1/VIN, a C_b of 0.15 pF gives about -46 dB at code 0 (800 kHz) and -47.5 dB at
+code 1 (400 kHz), and -49 dB or less from code 2 on, so the 48 dB row needs C_b near 0.1 pF, a Z- lag
+of about 0.1 us, at codes 0 and 1. None of the attempts below is in the cells. Each ran on an
+uncommitted copy of commit 16da235 with only the change described, attempts 2 and 3 with ccii_dc
+driving Y and returning R1 to the level of ZN, as in the core.
+
+- **Attempt 1 (dropped): X stage split in halves.** Each X-stage device was split into a half for
+  the Z+ chain and a half for a fast Z- path of small mirrors, and the Z+ mirrors got two copies to
+  restore unit gain. The Z- lag fell to 0.24 us at slow and the stopband on the schematic rose to
+  48.5 dB at tt, but the sigma of the Z+ error grew from 1.84 to 3.19 nA over 30 samples at tt
+  (`signoff sim signoff/olpf.toml ccii_dc --corner tt --at vin_ofs=0 --samples 30`), which we
+  estimate puts offset_sigma near 3.3 mV (not run). The halves share I_X at a node that must stay
+  fast for Z-, so their mismatch, about 2 nA at Iq, goes straight into Z+. The same holds wherever
+  the current is split.
+- **Attempt 2 (dropped): Z- as a transconductor on the voltage across R1.** A weak-inversion pair
+  on X and ZN with one small mirror returns -(V(X) - V(ZN)) G to ZN, and Z+ keeps all of I_X. The
+  lag fell to 0.215 us at slow, but alpha read -2.1, +10.4 and -11.2% at tt, slow and fast
+  (`signoff sim signoff/olpf.toml ccii_dc --corner tt`, then slow and fast), because G R1 follows
+  Ib R1 / T, which moves from 963 to 1117 nA kOhm / K over the corners.
+- **Attempt 3 (dropped): the chain with the transconductor added through a fast and a slow path.**
+  The mirror chain to ZN stays and sets the DC gain. The pair adds -G (V(X) - V(ZN)) through one
+  small mirror and takes it out again through slow mirrors, so it acts only above the chain's lag.
+  With 60/1.5 slow mirrors the lag read 0.097, 0.151 and 0.062 us at tt, slow and fast, but the
+  DC gains of the two paths differ through the pair's drain voltages, and alpha read 2.4% at tt and
+  4.1% at fast. Lvt cascodes on the pair held alpha within 1.1% (lag 0.112, 0.178 and 0.071 us, or
+  0.084, 0.143 and 0.089 us with 72/1.8 slow mirrors), but left 40 mV across the pair at slow, and
+  ccii_headroom fell to -52 mV (`signoff sim signoff/olpf.toml ccii_headroom --corner slow`). With
+  cascodes the sigma of the Z- error rose from 4.88 to 8.09 nA at tt over 30 samples, which we
+  estimate at about 9.0 mV of VOUT - VIN (not run). Drawn (DRC and LVS clean), the version without
+  cascodes read 55.1 dB at code 0 against 49.3 dB today, and 44.0 and 44.8 dB at codes 2 and 3
+  against 44.1 and 44.0 dB, at tt; the version with cascodes and 72/1.8 read 54.2 and 41.7 dB
+  there (`signoff sim signoff/olpf.toml response --corner tt`). So on the extraction the stopband
+  at codes 2 and 3 is not set by the Z- lag. On the schematic, which reads 35.3 dB today, the
+  version with cascodes reached 46.9 dB at code 0 and at least 49.6 dB at codes 1 to 4
+  (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 --schematic`).
