@@ -196,7 +196,7 @@ xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=12
 * from N1 to VOUT and lifts the stopband. The current of this gate capacitor is conveyed with I_X,
 * so Z- also takes s C V(X) out of VOUT and cancels that capacitance to first order. What is left
 * is tau/R1eff from VOUT to ground, inside the C_S trim.
-xcx VSS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; about 0.4 pF, inverted at every corner, sized for tt and slow on the extraction
+xcx VSS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; about 0.4 pF, sized for tt and slow on the extraction
 
 * FOLDS
 * foldp tracks pgate so that xmp and xe2 see the same VSD. In weak inversion at the fast

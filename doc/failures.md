@@ -479,3 +479,86 @@ driving Y and returning R1 to the level of ZN, as in the core.
   at codes 2 and 3 is not set by the Z- lag. On the schematic, which reads 35.3 dB today, the
   version with cascodes reached 46.9 dB at code 0 and at least 49.6 dB at codes 1 to 4
   (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 --schematic`).
+
+### What holds the stopband at codes 2 and 3
+
+We separated the mechanisms with what-if runs on scratch copies of the tt response deck of commit
+a078289 (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, then the deck rerun
+in ngspice with one change at a time and codes 2 and 3, later 0 to 7). None of these changes is in
+the cells.
+
+- **Current sensors.** With 0 V sources between VOUT and each of Z-, R1 and the OTA, at code 3 and
+  200 kHz the part of the R1 current that Z- does not take back is 43% of it (-125.1 dB of A/V),
+  7 dB over the OTA current into VOUT (-132.5 dB). At 100 kHz the residual and the OTA current partly
+  cancel (-131.6 and -129.0 dB sum to -138.1 dB), which is why the response rises from 100 to
+  200 kHz and falls at only about 20 dB/decade above it.
+- **Ideal Z-.** The conveyor's Z- detached and held, and VOUT given an exact copy of the current
+  that R1 delivers there: 49.15 and 49.22 dB at codes 2 and 3 against 44.50 and 43.98 dB in the same
+  deck, and 57.80 and 51.50 dB at codes 0 and 1. The same copy through a first-order lag reads 42.36
+  and 43.41 dB at 0.37 us, 48.60 and 50.19 dB at 0.2 us, and 54.54 and 56.63 dB at 0.1 us. A copy
+  with no lag and a gain of 0.95 reads 48.20 and 48.27 dB. So on the extraction the floor at codes
+  2 and 3 is the R1 current that Z- returns late, as a lag of about 0.35 us, and nothing else
+  comes near it. Because the ideal copy lifts codes 2 and 3 to 49.2 dB, we did not run R_z
+  shorted, the CONN Ron scaled or the follower held.
+- **Node X.** Z- conveys every current that leaves X, not only the R1 current. A capacitor C_x from
+  X to VSS is conveyed with I_X, so Z- also takes s C_x V(X) out of VOUT. With C_x = tau/R1eff
+  this cancels the capacitance tau/R1eff that the lag leaves from N1 to VOUT to first order, and
+  leaves the same capacitance from VOUT to ground, where the C_S trim already counts it. The
+  extracted X carries about 0.24 pF of wiring, and an ideal 0.15, 0.30 or 0.45 pF more reads 47.50, 48.98 or
+  48.79 dB at code 2 and 47.41, 50.70 or 50.33 dB at code 3. The schematic has no capacitance at
+  X, which is why it reads worse than the extraction. On the schematic of the same commit, 0.41 pF
+  at X lifts the worst code from 35.25 to 42.91 dB, and the ideal Z- copy lifts it to 46.14 dB
+  (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 --schematic`, then the deck
+  rerun with the change).
+- **N1 above VIN.** N1 stands 2.2 dB over VIN at 200 kHz at codes 2 and 3. The admittance into N1,
+  read from V(VIN) and V(N1) across the 447 kOhm input resistor, has a real part of -0.12 uS at
+  95 kHz and -0.66 uS at 240 kHz (code 3, extraction), against 2.24 uS for the input resistor. This
+  negative conductance caps the ideal-Z- figure at codes 2 and 3 near 49 dB. We did not separate
+  its source inside the conveyor's input stage.
+
+### Attempt 4: a gate capacitor on X (partly met)
+
+The conveyor gets xcx, an nfet_01v8_lvt of 7/7 with its gate on X and drain, source and body on
+VSS, about 0.4 pF with its gate at mid-rail. It is a MOS gate like the pbias decaps, because the
+block's layout table draws transistors only. It changes no DC level. Drawn (DRC and LVS clean,
+`signoff run signoff/olpf_core.toml --only drc,lvs`), the stopband reads, codes 0 to 7:
+
+| corner | before (a078289) | with xcx (24bec17) |
+|---|---|---|
+| tt | 49.29 45.74 44.09 43.98 45.47 46.75 47.84 48.81 | 50.82 47.00 48.84 50.44 51.81 52.93 53.89 54.69 |
+| slow | 48.26 43.45 43.89 42.77 44.20 45.53 46.67 47.67 | 49.50 44.81 47.07 48.97 50.56 51.91 53.09 54.11 |
+| fast | 50.30 46.72 45.91 45.08 46.39 47.56 48.56 49.46 | 52.03 47.44 48.89 50.20 51.38 52.27 53.09 52.58 |
+
+(`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, and slow and fast, at each
+commit.) Codes 2 to 7 now meet 48 dB at tt and fast, and codes 3 to 7 at slow. Code 1 still misses
+at every corner (47.00, 44.81 and 47.44 dB), and code 2 at slow (47.07 dB). At code 1 the limit is
+a bump near 460 kHz, where the lag's second-order term is left, since C_x cancels tau only to first
+order. Code 1 moves by 0.5 dB at most for C_x from 0.15 to 0.45 pF, so a larger capacitor does not
+help it. It needs a shorter Z- lag: the ideal copy lagged by 0.1 us reads 57.66 dB there.
+
+The other rows at 24bec17 (corner_accuracy is judged at tt alone):
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| peaking | 0.068 dB | 0.258 dB | 0.011 dB |
+| corner_accuracy | 1.47% | 18.30% (18.36% before) | 23.79% (23.65% before) |
+| tuning_ratio | 7.89 | 8.04 | 7.82 |
+| inductor_stability | -92.28 deg | -99.61 deg | -87.46 deg |
+| psr_100k | 50.95 dB | 54.12 dB | 47.82 dB |
+| inductor_phase | 87.23 deg | 89.31 deg | 86.96 deg |
+| ccii_headroom | | 118.7 mV | |
+| ccii_copy_error, ccii_tracking | 1.06 nA, 0.052% | | |
+
+psr_100k reads 45.61 dB at slow_fast_passives and 47.79 dB at fast_cold_low_supply over the input
+range (`signoff sim signoff/olpf_crossings.toml psr --corner slow_fast_passives`, and
+fast_cold_low_supply). At those two crossings and mid-input, peaking reads 0.294 and 0.189 dB,
+tuning_ratio 8.07 and 7.96, and inductor_stability -103.19 and -99.27 deg (`signoff sim
+signoff/olpf_crossings.toml response --corner slow_fast_passives --at vin_ofs=0`, and
+fast_cold_low_supply). The extracted coupling from VDD is 0.65 fF into X (0.14 fF before), and
+4.07, 1.75 and 2.56 fF into N1, VOUT and VC, unchanged. The C_x current is conveyed to Z+ as well,
+which leads the inductor current by about C_x R1eff, 6 degrees at 40 kHz, and inductor_phase
+moves towards its lower bound (`signoff sim signoff/olpf_core.toml core_inductor --corner tt`, and
+slow and fast). The ccii_dc bench holds Y and forces the current into X, so there xcx takes part of
+that current and zn_delay reads 0.574 us at tt against 0.487 us before. That figure no longer stands
+for the lag in the core. The offset, settle and start-up benches were not run. xcx adds no DC
+current, and its 0.4 pF at X charges from the class-AB stage.
