@@ -506,10 +506,11 @@ the cells.
   leaves the same capacitance from VOUT to ground, where the C_S trim already counts it. The
   extracted X carries about 0.24 pF of wiring, and an ideal 0.15, 0.30 or 0.45 pF more reads 47.50, 48.98 or
   48.79 dB at code 2 and 47.41, 50.70 or 50.33 dB at code 3. The schematic has no capacitance at
-  X, which is why it reads worse than the extraction. On the schematic of the same commit, 0.41 pF
-  at X lifts the worst code from 35.25 to 42.91 dB, and the ideal Z- copy lifts it to 46.14 dB
-  (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0 --schematic`, then the deck
-  rerun with the change).
+  X, which is the main reason it reads worse than the extraction. On the schematic of the same
+  commit, 0.41 pF at X lifts the worst code from 35.25 to 42.91 dB, and the ideal Z- copy lifts it
+  to 46.14 dB against 51.50 dB on the extraction, so other parasitics count there as well, which
+  we did not separate (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0
+  --schematic`, then the deck rerun with the change).
 - **N1 above VIN.** N1 stands 2.2 dB over VIN at 200 kHz at codes 2 and 3. The admittance into N1,
   read from V(VIN) and V(N1) across the 447 kOhm input resistor, has a real part of -0.12 uS at
   95 kHz and -0.66 uS at 240 kHz (code 3, extraction), against 2.24 uS for the input resistor. This
@@ -532,9 +533,12 @@ block's layout table draws transistors only. It changes no DC level. Drawn (DRC 
 (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, and slow and fast, at each
 commit.) Codes 2 to 7 now meet 48 dB at tt and fast, and codes 3 to 7 at slow. Code 1 still misses
 at every corner (47.00, 44.81 and 47.44 dB), and code 2 at slow (47.07 dB). At code 1 the limit is
-a bump near 460 kHz, where the lag's second-order term is left, since C_x cancels tau only to first
-order. Code 1 moves by 0.5 dB at most for C_x from 0.15 to 0.45 pF, so a larger capacitor does not
-help it. It needs a shorter Z- lag: the ideal copy lagged by 0.1 us reads 57.66 dB there.
+a bump near 460 kHz. There the residual stays near -126 dB of A/V from 260 to 550 kHz while Z-
+returns 4 dB more than the R1 current, since C_x cancels the lag only to first order. Code 1 moves
+by 0.5 dB at most for C_x from 0.15 to 0.45 pF, so a larger capacitor does not help it. It needs a
+shorter Z- lag: the ideal copy lagged by 0.1 us reads 57.66 dB there. A shorter lag at tn alone
+(xu2 and xznn at 0.5/5 a finger, a what-if on the extraction of 24bec17) reads 46.63 dB at code 1
+and loses 0.7 and 1.0 dB at codes 2 and 3, because the same C_x then over-compensates.
 
 The other rows at 24bec17 (corner_accuracy is judged at tt alone):
 
@@ -556,9 +560,11 @@ tuning_ratio 8.07 and 7.96, and inductor_stability -103.19 and -99.27 deg (`sign
 signoff/olpf_crossings.toml response --corner slow_fast_passives --at vin_ofs=0`, and
 fast_cold_low_supply). The extracted coupling from VDD is 0.65 fF into X (0.14 fF before), and
 4.07, 1.75 and 2.56 fF into N1, VOUT and VC, unchanged. The C_x current is conveyed to Z+ as well,
-which leads the inductor current by about C_x R1eff, 6 degrees at 40 kHz, and inductor_phase
-moves towards its lower bound (`signoff sim signoff/olpf_core.toml core_inductor --corner tt`, and
-slow and fast). The ccii_dc bench holds Y and forces the current into X, so there xcx takes part of
+which we estimate leads the inductor current by C_x R1eff, about 6 degrees at 40 kHz. The
+inductor_phase figures in the table come from `signoff sim signoff/olpf_core.toml core_inductor
+--corner tt` (and slow and fast), which we did not rerun on the commit before. model_corner reads
+0.373% at tt (`signoff sim signoff/olpf.toml model --corner tt`). The ccii_dc bench holds Y and forces the current into X, so there xcx takes part of
 that current and zn_delay reads 0.574 us at tt against 0.487 us before. That figure no longer stands
-for the lag in the core. The offset, settle and start-up benches were not run. xcx adds no DC
-current, and its 0.4 pF at X charges from the class-AB stage.
+for the lag in the core. Over 30 mismatch samples at tt, offset_sigma reads 2.14 mV and the sigma
+of VOUT - VIN 7.34 mV (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`). The
+settle and start-up benches were not run, nor offset at slow and fast.
