@@ -551,7 +551,7 @@ The other rows at 24bec17 (corner_accuracy is judged at tt alone):
 | psr_100k | 50.95 dB | 54.12 dB | 47.82 dB |
 | inductor_phase | 87.23 deg | 89.31 deg | 86.96 deg |
 | ccii_headroom | | 118.7 mV | |
-| ccii_copy_error, ccii_tracking | 1.06 nA, 0.052% | | |
+| ccii_copy_error, ccii_tracking | 1.06 nA, 0.052% | 0.33 nA, 0.138% | 1.84 nA, 0.024% |
 
 psr_100k reads 45.61 dB at slow_fast_passives and 47.79 dB at fast_cold_low_supply over the input
 range (`signoff sim signoff/olpf_crossings.toml psr --corner slow_fast_passives`, and
@@ -564,7 +564,8 @@ which we estimate leads the inductor current by C_x R1eff, about 6 degrees at 40
 inductor_phase figures in the table come from `signoff sim signoff/olpf_core.toml core_inductor
 --corner tt` (and slow and fast), which we did not rerun on the commit before. model_corner reads
 0.373% at tt (`signoff sim signoff/olpf.toml model --corner tt`). The ccii_dc bench holds Y and forces the current into X, so there xcx takes part of
-that current and zn_delay reads 0.574 us at tt against 0.487 us before. That figure no longer stands
+that current and zn_delay reads 0.574, 0.741 and 0.475 us at tt, slow and fast, against 0.487, 0.633
+and 0.403 us before (`signoff sim signoff/olpf.toml ccii_dc --corner tt`, and slow and fast). That figure no longer stands
 for the lag in the core. Over 30 mismatch samples at tt, offset_sigma reads 2.14 mV and the sigma
 of VOUT - VIN 7.34 mV (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`). The
 settle and start-up benches were not run, nor offset at slow and fast.
