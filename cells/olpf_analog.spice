@@ -14,9 +14,10 @@ xcore N1 VOUT VMID CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 TRIM0 TRIM1 TRIM2 TRIM3 T
 
 * SHUNT CAPACITOR BANK
 * The trim takes out the parasitic at VOUT, the 1 pF load and the follower's input included, and
-* about 0.5 pF more for the Z- delay, whose current at VOUT acts as tau/R1eff of extra capacitance
-* there. The off groups wait at FOLLOW, a copy of VOUT, so that a code change moves no charge.
-xcs VOUT VSS FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=1.81
+* what the Z- lag and the trimmed R1's switch nodes leave at VOUT. It was taken from the response at
+* tt, where code 0 then sits within 0.3% of twice code 1. The off groups wait at FOLLOW, a copy of
+* VOUT, so that a code change moves no charge.
+xcs VOUT VSS FOLLOW CONN0 CONN1 CONN2 HOLD0 HOLD1 HOLD2 VDD VSS olpf_bank trim_pf=2.30
 xfollow VOUT FOLLOW FOLLOW_FB VDD VSS NBV olpf_follow
 
 * BIAS AND MID-RAIL
