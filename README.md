@@ -17,30 +17,34 @@ in both the inductor's capacitor bank and the shunt bank, so the -3 dB corner st
                                  C_L bank, k x 12.6 pF    C_S bank, k x 12.6 pF
                                  from VC to VMID          to VSS
 
- olpf_bias (NB, PB) and olpf_vmid (VMID) feed the core and the banks. olpf_follow copies VOUT
- for the off groups of the C_S bank, so a code change moves no charge onto VOUT.
- CODE[2:0], CLK, RST_N --> olpf_ctrl --> CONN[2:0], HOLD[2:0] of both banks, READY
+ olpf_bias_trim (NB, PB) feeds the core, olpf_bias the mid-rail buffer and the follower, and
+ olpf_vmid (VMID) the core and the banks. olpf_follow copies VOUT for the off groups of the C_S
+ bank, so a code change moves no charge onto VOUT. R, R1 and the core's Rb are trimmed together.
+ CODE[2:0], TRIM[4:0], CLK, RST_N --> olpf_ctrl --> CONN[2:0], HOLD[2:0], TRIM_SET[4:0], READY
 ```
 
 ## Blocks
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| olpf_bias | `cells/olpf_bias.spice` | VDD VSS NB PB | weak-inversion beta multiplier, Ib = n UT ln(4)/Rb, cascoded, with start-up |
+| olpf_bias | `cells/olpf_bias.spice` | VDD VSS NB PB | weak-inversion beta multiplier, Ib = n UT ln(4)/Rb, cascoded, with start-up; biases the mid-rail buffer and the follower |
 | olpf_ccii | `cells/olpf_ccii.spice` | Y X ZP ZN VDD VSS NB PB | folded class-AB translinear CCII±, X stage at about 60 nA |
 | olpf_ota | `cells/olpf_ota.spice` | INP INN OUTP OUTN VDD VSS NB | symmetrical dual-output OTA, Gm = ln(4)/Rb = 10 uS |
 | olpf_bank | `cells/olpf_bank.spice` | TOP RET HOLDV CONN0-2 HOLD0-2 VDD VSS | the C_S bank: fixed unit plus groups of 1, 2 and 4 units of 12.6 pF |
 | olpf_bank_rz | `cells/olpf_bank_rz.spice` | TOP RET HOLDV CONN0-2 HOLD0-2 VDD VSS | the C_L bank: as olpf_bank with R_z in series with every unit, whose zero cancels the loop delay |
 | olpf_bank_unit | `cells/olpf_bank_unit.spice` | TOP BOT | one 12.6 pF unit of parallel MIM capacitors, with its trim |
 | olpf_bank_switches | `cells/olpf_bank_switches.spice` | TOP HOLDV CONN0-2 HOLD0-2 G0-2 VDD VSS | lvt top-plate transmission gates and their drivers |
-| olpf_r1 | `cells/olpf_r1.spice` | A B VSS | R1, four res_high_po segments side by side |
+| olpf_r1 | `cells/olpf_r1.spice` | A B VSS | the untrimmed R1 string, which the conveyor's block benches load X with |
+| olpf_r1_trim | `cells/olpf_r1_trim.spice` | A B TRIM0-4 WELL VDD VSS | R1 in the core, res_high_po segments with five lvt bypass switches at the VOUT end |
+| olpf_r | `cells/olpf_r.spice` | A B TRIM0-4 VDD VSS | R, 447 kOhm at TRIM = 12, with five bypass switches at the VIN end |
+| olpf_bias_trim | `cells/olpf_bias_trim.spice` | VDD VSS NB PB TRIM0-4 | the core's beta multiplier, whose Rb is trimmed with R and R1 |
 | olpf_vmid | `cells/olpf_vmid.spice` | VMID VFB VDD VSS NB | filtered divider and five-transistor buffer, with a fast charge of the filter that the bias ends after power-up; the level above ties VFB to VMID |
-| olpf_core | `cells/olpf_core.spice` | N1 VOUT VMID CONN0-2 HOLD0-2 VDD VSS NB PB | the active inductor: CCII, OTA, R1 and the C_L bank |
+| olpf_core | `cells/olpf_core.spice` | N1 VOUT VMID CONN0-2 HOLD0-2 TRIM0-4 VDD VSS NB PB | the active inductor: CCII, OTA, the trimmed R1 and the C_L bank |
 | olpf_follow | `cells/olpf_follow.spice` | IN OUT FB VDD VSS NB | cascoded five-transistor follower of VOUT that holds the off groups of the C_S bank at VOUT's DC level |
-| olpf_filter | `cells/olpf_analog.spice` | VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0-2 HOLD0-2 VDD VSS | core, R, C_S bank, bias, mid-rail buffer and follower, with both feedback inputs brought out |
-| olpf_analog | `cells/olpf_analog.spice` | VIN VOUT CONN0-2 HOLD0-2 VDD VSS | olpf_filter with VFB tied to VMID and FOLLOW_FB to FOLLOW |
-| olpf | `cells/olpf.spice` | VIN VOUT CODE2-0 CLK RST_N READY VDD VSS | the top, with olpf_ctrl through d_cosim and kit buffers on CONN and HOLD |
-| olpf_ctrl | `rtl/olpf_ctrl.sv` | CLK RST_N CODE[2:0] CONN[2:0] HOLD[2:0] READY | code sequencer, break before make over two clocks |
+| olpf_filter | `cells/olpf_analog.spice` | VIN VOUT VMID VFB FOLLOW FOLLOW_FB CONN0-2 HOLD0-2 TRIM0-4 VDD VSS | core, R, C_S bank, both biases, mid-rail buffer and follower, with both feedback inputs brought out |
+| olpf_analog | `cells/olpf_analog.spice` | VIN VOUT CONN0-2 HOLD0-2 TRIM0-4 VDD VSS | olpf_filter with VFB tied to VMID and FOLLOW_FB to FOLLOW |
+| olpf | `cells/olpf.spice` | VIN VOUT CODE2-0 TRIM4-0 CLK RST_N READY VDD VSS | the top, with olpf_ctrl through d_cosim and kit buffers on CONN, HOLD and the applied trim |
+| olpf_ctrl | `rtl/olpf_ctrl.sv` | CLK RST_N CODE[2:0] TRIM[4:0] CONN[2:0] HOLD[2:0] TRIM_SET[4:0] READY | code and trim sequencer, break before make over two clocks |
 
 The Python model (`model/olpf_model.py`, with its command bench `model/bench.py`) predicts the
 response, noise and offset from simulations of the blocks at each corner, and `flow/run.sh` takes
@@ -125,9 +129,15 @@ Two commands do all set-up on a fresh machine of this kind:
 | `make setup response` | installs what the project uses, builds the RTL, draws the core, and runs the filter response at the typical corner on its extraction |
 | `make setup test` | installs, builds, and runs the project's own tests |
 
-A controller sets CODE and clocks CLK (0.1 to 10 MHz) until READY is high, and may then stop it.
-READY falls without a clock edge as soon as CODE differs from the applied code, and rises once the
-two-step sequence has applied it, so CLK is restarted whenever READY falls. After power-up or a
+A controller sets CODE and TRIM and clocks CLK (0.1 to 10 MHz) until READY is high, and may then
+stop it. READY falls without a clock edge as soon as CODE or TRIM differs from what is applied, and
+rises once the two-step sequence has applied it, so CLK is restarted whenever READY falls. Reset
+applies code 0 and TRIM = 12 (t = 1).
+
+TRIM scales R, R1 and the core's bias resistor by t = 0.70 + 0.025 TRIM, so every code's corner
+moves by 1/t while Q holds by ratio. The production trim is the `trim` bench: the whole IP is
+measured at 27 C and 1.8 V at TRIM = 12, the mean of k times the corner over codes 1 to 7 gives the
+t that brings it to 40 kHz, and the nearest TRIM is taken. The datasheet gives the figures. After power-up or a
 reset, CLK must run until READY is high. VOUT settles within 1 mV within 400 us of power-up at tt,
 slow and fast (the settle bench).
 
@@ -140,6 +150,7 @@ Other targets:
 | `make build` | compiles `rtl/olpf_ctrl.sv` for ngspice's d_cosim |
 | `make datasheet` | runs `sweeps/datasheet.toml` (response, rejection, offset, supply, code change, model) and redraws every plot and generated table of the datasheet |
 | `make model_offset` | the model bench at tt with 30 mismatch copies of the CCII and the OTA |
+| `make sim BENCH=trim CORNER=slow` | the trim search at one corner, as the production trim runs it |
 | `make logic` | the self-checking testbench and the reset test of olpf_ctrl (`signoff sim ... logic`) |
 | `make flow` | olpf_ctrl through the stock OpenROAD flow, with derated slack and its supply current |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
