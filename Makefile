@@ -88,7 +88,7 @@ datasheet: build layout layout_plot
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner of sweeps/crossings.toml, outside CI, with
 # the core extracted from its layout.
-CROSSING_BENCHES := startup ccii_dc ccii_headroom ota_dc bank_ron vmid_loop response psr
+CROSSING_BENCHES := startup ccii_dc ccii_headroom ota_dc bank_ron vmid_loop response psr trim
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_fast_passives fast_slow_passives typical_hot_high_supply \
   slow_fast_cold fast_slow_cold fast_cold_low_supply
 
