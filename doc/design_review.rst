@@ -295,8 +295,13 @@ in ``signoff/pending`` under keys without a colon.
      - The Z- delay puts C_b = tau / R1eff across the inductor, so the stopband stands up to 27 dB
        over the ideal second order.
      - serious
-     - Not built yet. Z- gets a fast path of its own, with tau_Z- at most 0.15 us at slow.
-     - Pending keys ``stopband_db`` and ``zn_delay_us``.
+     - Not mended. Four attempts are in the failures note. A split X stage, a transconductor on
+       the voltage across R1 and a mix of the two each cut the Z- lag, but broke the Z+ match, alpha
+       or the headroom. A 0.4 pF gate capacitor on X is kept, since Z- then takes s C V(X) out of
+       VOUT and cancels part of C_b. It lifted codes 2 to 7 over 48 dB at tt and fast, but the
+       trimmed R1 and bias later took 3 to 5 dB back at codes 1 to 4, which is not traced.
+     - Rows ``stopband`` (at least 48 dB at every corner) and ``zn_delay`` (at most 0.15 us at slow),
+       both on the pending list with their figures.
    * - 28
      - code_through_logic read 16.74% at slow and +50 mV, where it was not judged, and the IP was still
        settling when the first step came.
@@ -350,13 +355,21 @@ in ``signoff/pending`` under keys without a colon.
    * - 34
      - A trim that scales Rb undoes the delay cancellation.
      - serious
-     - Not built yet. A trial of both ways of the plan at the two worst crossings decides.
-     - Pending key ``trim``.
+     - A trial of both ways at slow_fast_passives and fast_slow_passives chose the first way. The
+       second left the residual at -0.29 us and parted code 0 from the others by 4.6% at t = 0.73.
+       R, R1 and the core's Rb are trimmed. The per-group R_z trim is not built, because its
+       switches would put about 100 fF of VDD into VC, so code 0 parts from codes 1 to 7 at the
+       ends of the trim range.
+     - Rows ``trimmed_corner_error`` and ``trimmed_peaking`` of the ``trim`` bench, and pending key
+       ``rz_trim``.
    * - 35
      - A one-point trim cannot hold 4% over temperature.
      - serious
-     - Not built yet. TRIM[4:0], picked at 27 C and 1.8 V, judged at the corner.
-     - Pending key ``trim``.
+     - TRIM[4:0] with t = 0.70 + 0.025 TRIM. The ``trim`` bench picks at 27 C and 1.8 V with the
+       corner's process and passives from the mean of codes 1 to 7, and judges every code at the
+       corner's own temperature and supply. The datasheet gives it as the production trim.
+     - Rows ``trimmed_corner_error`` (at most 5%) and ``trimmed_peaking``. The crossings note has the
+       same bench at every crossing.
    * - 36
      - The follower cannot track in-band signal.
      - serious
@@ -380,13 +393,19 @@ in ``signoff/pending`` under keys without a colon.
    * - 39
      - A fast Z- path breaks the 8 mV plan of VOUT - VIN.
      - minor
-     - Not built yet, with the stopband. VOUT - VIN planned at 9 mV sigma.
-     - Pending key ``zn_delay_us``; offset bench figure ``vout_vin_mv``.
+     - No fast Z- path is built, so the case does not arise yet. The attempts of finding 27 read
+       the Z- sigma at tt over 30 samples (8.09 nA for the cascoded transconductor, against 4.88 nA
+       today), and the plan's 3 nA at 0.15 us is itself below the square-root law's estimate of
+       about 10 nA.
+     - Offset bench figure ``vout_vin_mv``; pending key ``zn_fault`` for the path's planted fault.
    * - 40
      - Trim switches couple VDD into the resistor strings.
      - minor
-     - Not built yet, with the trim.
-     - Pending key ``trim``.
+     - R's switches sit at its VIN end. R1's switches sit at its VOUT end, with their wells on
+       VMID and 1 um nfets, after wells on VOUT coupled about 48 fF of VDD into VOUT and took
+       psr_100k under 40 dB at slow_fast_passives.
+     - Rows ``psr_100k``, ``psr_100k_input_ends``, the crossings configuration, ``trim_switch_spread``
+       and ``trim_leakage``.
    * - 41
      - The follower's input device adds VDD coupling into VOUT.
      - minor
