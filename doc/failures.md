@@ -670,3 +670,26 @@ and 0.403 us before (`signoff sim signoff/olpf.toml ccii_dc --corner tt`, and sl
 for the lag in the core. Over 30 mismatch samples at tt, offset_sigma reads 2.14 mV and the sigma
 of VOUT - VIN 7.34 mV (`signoff sim signoff/olpf.toml offset --corner tt --samples 30`). The
 settle and start-up benches were not run, nor offset at slow and fast.
+
+### The stopband with the trimmed R1 and bias
+
+Joined with the trim, the stopband lost 3 to 5 dB at codes 1 to 4 at tt: 50.85, 42.31, 43.62,
+45.27 and 46.65 dB at codes 0 to 4, against 50.82, 47.00, 48.84, 50.44 and 51.81 dB with the
+conveyor alone (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, commit aef1238
+against 24bec17). Without xcx the joined IP reads 49.63, 41.43, 40.46, 41.20 and 42.81 dB (commit
+172d79a with the stopband measure), against 49.29, 45.74, 44.09, 43.98 and 45.47 dB on the untrimmed
+IP, so the loss comes with the trim and not with xcx. xcx of 3/3, 5/5, 6/6 and 9/9 read 41.36,
+41.97, 42.14 and 42.48 dB at the worst code (code 1 every time), against 42.29 dB at 7/7, so the
+capacitor was left as it was. The trim changes R1 into a string with switch nodes at its VOUT end,
+R into a string with switches at its VIN end, and the core's bias into a second beta multiplier.
+Which of them costs the stopband is not traced.
+
+### C_S fixed-unit trim taken again
+
+With the trimmed R1 and xcx, code 0 sat 1.95% under twice code 1 at tt, and corner_accuracy read
+2.93% (commit aef1238). The fixed unit of every code is the same, so its trim moves every code,
+code 0 the most. The C_S trim went from 1.81 to 2.30 pF. Code 0 then reads 40.25 kHz against
+twice code 1 at 40.34 kHz, corner_accuracy 0.86%, tuning_ratio 8.03 and peaking 0.10 dB
+(`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, commit d5993ae). The C_L
+fixed unit reads cl_excess +0.0097 pF and inductor_phase stays inside its row (`signoff run
+signoff/olpf_core.toml --only spec`, commit 550a8f6).
