@@ -162,3 +162,30 @@ from the same configuration:
 
 The block benches of the first table have not been run again at the crossings since the conveyor's
 drain pieces, the mid-rail fast charge and the follower went in.
+
+## Trim at the crossings
+
+The trim bench ran once at every crossing on the extracted core (`signoff sim sweeps/crossings.toml
+trim --corner CORNER -j 1`, four corners at a time, commit d5993ae). It picks TRIM at 27 C and
+1.8 V with the crossing's process and passives and judges every code at the crossing's own
+temperature and supply, so crossings that share process and passives share a pick. The error is
+the worst code's distance from 40 kHz/k, and the residual is code 0 against the mean of k times
+the corner over codes 1 to 7, read back as a delay.
+
+| corner | untrimmed k fc at 27 C (kHz) | TRIM | t | worst error (%) | peaking (dB) | code 0 spread (%) | residual (us) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 32.44 | 4 | 0.801 | 1.41 | 0.27 | +0.45 | +0.03 |
+| fast_hot_low_supply | 51.54 | 24 | 1.300 | 4.23 | 0.03 | +1.05 | +0.08 |
+| slow_fast_passives | 54.68 | 27 | 1.372 | 6.61 | 0.40 | +4.71 | +0.30 |
+| fast_slow_passives | 30.52 | 3 | 0.775 | 7.54 | 0.02 | -2.15 | -0.18 |
+| typical_hot_high_supply | 40.18 | 12 | 1.000 | 2.97 | 0.04 | -0.21 | -0.02 |
+| slow_fast_cold | 40.24 | 12 | 1.000 | 4.16 | 0.24 | +1.13 | +0.08 |
+| fast_slow_cold | 40.10 | 12 | 1.000 | 3.52 | 0.31 | +1.58 | +0.11 |
+| fast_cold_low_supply | 51.54 | 24 | 1.300 | 4.74 | 0.25 | +2.50 | +0.17 |
+
+The trimmed error misses 5% at the two crossings that need the ends of the trim range. At
+slow_fast_passives code 0 sits 4.7% over the other codes, because the loop delay grows with t while
+R_z Cu does not (the per-group R_z trim is not built) and the residual reaches +0.30 us against the
+plan's 0.2 us. At fast_slow_passives the codes land low together, from the step of 3.2% at t = 0.775
+and the drift of res_high_po between the 27 C pick and 85 C. Peaking stays under 0.5 dB at every
+crossing. Both misses are on the pending list.
