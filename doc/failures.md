@@ -693,3 +693,14 @@ twice code 1 at 40.34 kHz, corner_accuracy 0.86%, tuning_ratio 8.03 and peaking 
 (`signoff sim signoff/olpf.toml response --corner tt --at vin_ofs=0`, commit d5993ae). The C_L
 fixed unit reads cl_excess +0.0097 pF and inductor_phase stays inside its row (`signoff run
 signoff/olpf_core.toml --only spec`, commit 550a8f6).
+
+### Hazards of the trim, shown by runs
+
+- Headroom at the slow part's pick: ccii_headroom reads 112.7 mV at slow with the conveyor biased
+  from olpf_bias_trim at TRIM 4 (t = 0.80, the slow corner's pick), against 118.7 mV at t = 1 (a
+  scratch copy of `benches/ccii_headroom.sp` with that bias, `signoff sim signoff/olpf.toml
+  ccii_headroom --corner slow`, commit a43ad57). The row's own bench keeps the untrimmed bias.
+- Supply current at the smallest t: 13.77 uA at tt and TRIM 0 (`signoff sim signoff/olpf.toml supply
+  --corner tt --at trim=0`, commit c1406c0), inside the plan's 15 uA.
+- Tuning ratio at any trim: 7.43 at TRIM 0 and 8.08 at TRIM 31 at tt (commit c1406c0), under the
+  plan's 7.5 at TRIM 0, because R_z is not trimmed. It is on the pending list.
