@@ -83,6 +83,7 @@ datasheet: build layout layout_plot
 	$(call datasheet_sim,offset,offset --corner tt --samples 30)
 	$(call datasheet_sim,tt,supply settle_clkstop --corner tt --samples 0)
 	$(call datasheet_sim,model,model --corner tt$(comma)slow$(comma)fast)
+	$(call datasheet_sim,trim,trim --corner tt$(comma)slow$(comma)fast)
 	python3 scripts/datasheet.py draw $(DATASHEET_RUNS)
 
 # CROSSINGS OF THE RANGES
