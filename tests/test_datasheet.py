@@ -255,5 +255,268 @@ class ModelRuns(unittest.TestCase):
                 datasheet.Datasheet(folder, folder).noise()
 
 
+class SecondOrder(unittest.TestCase):
+    def test_three_db_at_the_corner(self):
+        for quality in (0.5, 0.707, 2.0):
+            self.assertAlmostEqual(datasheet.second_order_db([12e3], 12e3, quality)[0], -3.0, delta=1e-9)
+
+    def test_damped_pair_at_its_natural_frequency(self):
+        # Q = 0.5 is two real poles at the natural frequency, where the gain is 1/2.
+        natural = 12e3 / math.sqrt(10 ** 0.15 - 1)
+        self.assertAlmostEqual(datasheet.second_order_db([natural], 12e3, 0.5)[0], -20 * math.log10(2), delta=1e-9)
+
+    def test_butterworth_at_twenty_times_the_corner(self):
+        low, high = datasheet.second_order_db([100e3, 1e6], 5e3, 1 / math.sqrt(2))
+        self.assertAlmostEqual(low, -10 * math.log10(1 + (20 * minus_three_db(1)) ** 4), delta=1e-9)
+        self.assertAlmostEqual(low - high, 40, delta=0.01)
+
+
+class StopbandFromCurve(unittest.TestCase):
+    def test_monotonic_curve_is_least_at_twenty_times_the_corner(self):
+        frequency, gain = butterworth(10e3, gain_dc=-1.0)
+        attenuation, at = datasheet.stopband_from_curve(frequency, gain, 10e3)
+        first = min(value for value in frequency if value >= 200e3)
+        self.assertEqual(at, first)
+        self.assertAlmostEqual(attenuation, 10 * math.log10(1 + (first / 10e3) ** 4), delta=1e-6)
+
+    def test_bump_sets_the_floor(self):
+        frequency, gain = butterworth(10e3)
+        bumped = [level + (60.0 if 300e3 <= value <= 400e3 else 0.0) for value, level in zip(frequency, gain)]
+        attenuation, at = datasheet.stopband_from_curve(frequency, bumped, 10e3)
+        self.assertAlmostEqual(attenuation, 10 * math.log10(1 + (at / 10e3) ** 4) - 60, delta=1e-6)
+        self.assertAlmostEqual(at / 300e3, 1, delta=0.025)
+
+    def test_curve_short_of_the_stopband_fails(self):
+        frequency, gain = butterworth(10e6)
+        with self.assertRaises(ValueError):
+            datasheet.stopband_from_curve(frequency, gain, 10e6)
+
+
+RESPONSE = CASES / "datasheet_response"
+TRIM_LOG = CASES / "datasheet_trim" / "command.log"
+
+
+def edited(source, folder, old, new, name=None):
+    """A copy of SOURCE in FOLDER with one line changed, or dropped when NEW is None."""
+    lines = pathlib.Path(source).read_text().splitlines(keepends=True)
+    matches = [index for index, line in enumerate(lines) if line.startswith(old)]
+    if len(matches) != 1:
+        raise AssertionError(f"{source}: {len(matches)} lines start with {old}")
+    if new is None:
+        del lines[matches[0]]
+    else:
+        lines[matches[0]] = new + "\n"
+    path = pathlib.Path(folder, name or pathlib.Path(source).name)
+    path.write_text("".join(lines))
+    return path
+
+
+def copy_response(folder, **changes):
+    for name in ("run.log", "run.sp"):
+        text = (RESPONSE / name).read_text()
+        pathlib.Path(folder, name).write_text(text)
+    for name, (old, new) in changes.items():
+        edited(pathlib.Path(folder, name), folder, old, new)
+    return pathlib.Path(folder)
+
+
+class ReadStopband(unittest.TestCase):
+    def test_known_figures(self):
+        figures = datasheet.read_stopband(RESPONSE)
+        self.assertEqual(len(figures), 8)
+        self.assertAlmostEqual(figures[0][0], 50.8)
+        self.assertAlmostEqual(figures[0][1], 794.3e3)
+        self.assertAlmostEqual(figures[1][0], 42.3)
+        self.assertAlmostEqual(figures[7][0], 49.8)
+        self.assertAlmostEqual(figures[7][1], 245.5e3)
+
+    def test_sign_of_the_attenuation_is_checked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_response(folder, **{"run.log": ("stopband_db = 4.23", "stopband_db = -4.2300000000e+01")})
+            with self.assertRaises(ValueError):
+                datasheet.read_stopband(folder)
+
+    def test_missing_frequency_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_response(folder, **{"run.log": ("stop_max3 ", "stop_max3           =  -4.532000e+01")})
+            with self.assertRaises(ValueError):
+                datasheet.read_stopband(folder)
+
+    def test_missing_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_response(folder, **{"run.log": ("stopband_db = 4.98", None)})
+            with self.assertRaises(ValueError):
+                datasheet.read_stopband(folder)
+
+
+class ReadUntrimmed(unittest.TestCase):
+    def test_known_corners(self):
+        result = datasheet.read_untrimmed(RESPONSE)
+        self.assertEqual(result["trim"], 12)
+        self.assertEqual(result["corners"], [39000, 19800, 13200, 10100, 8000, 6600, 5600, 4900])
+        for value, expected in zip(result["errors"], [2.5, 1, 1, 1, 0, 1, 2, 2]):
+            self.assertAlmostEqual(value, expected, delta=1e-9)
+        self.assertAlmostEqual(result["error"], 2.5, delta=1e-9)
+        self.assertAlmostEqual(result["peaking"], 0.06)
+
+    def test_other_error_than_the_corner_gives_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_response(folder, **{"run.log": ("fc_error_pct = 2.5", "fc_error_pct = 5.0000000000e+00")})
+            with self.assertRaises(ValueError):
+                datasheet.read_untrimmed(folder)
+
+    def test_deck_at_another_trim_is_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_response(folder, **{"run.sp": (".param vdd=1.8 vin_ofs=0 code=0 trim=12",
+                                                ".param vdd=1.8 vin_ofs=0 code=0 trim=20")})
+            self.assertEqual(datasheet.read_untrimmed(folder)["trim"], 20)
+
+    def test_deck_without_one_trim_fails(self):
+        for line in (".param vdd=1.8 vin_ofs=0 code=0", ".param vdd=1.8 vin_ofs=0 code=0 trim=12 trim=13",
+                     ".param vdd=1.8 vin_ofs=0 code=0 trim=40"):
+            with tempfile.TemporaryDirectory() as folder:
+                copy_response(folder, **{"run.sp": (".param vdd=1.8 vin_ofs=0 code=0 trim=12", line)})
+                with self.assertRaises(ValueError):
+                    datasheet.deck_trim(pathlib.Path(folder, "run.sp"))
+
+
+class ReadTrimmed(unittest.TestCase):
+    def test_known_figures(self):
+        result = datasheet.read_trimmed(TRIM_LOG)
+        self.assertEqual(result["trim"], 4)
+        self.assertAlmostEqual(result["t"], 0.8009)
+        self.assertAlmostEqual(result["wanted_t"], 0.8111)
+        self.assertEqual(result["range_t"], (0.7017, 1.4725))
+        self.assertEqual(result["corners"][0], 39200.0)
+        self.assertEqual(result["corners"][7], 5040.0)
+        self.assertAlmostEqual(result["errors"][6], 0.625, delta=1e-9)
+        self.assertAlmostEqual(result["error"], 2.0)
+        self.assertAlmostEqual(result["peaking"], 0.258)
+
+    def failing(self, old, new):
+        with tempfile.TemporaryDirectory() as folder:
+            log = edited(TRIM_LOG, folder, old, new)
+            with self.assertRaises(ValueError):
+                datasheet.read_trimmed(log)
+
+    def test_doubled_error_fails(self):
+        self.failing("trimmed_error_code3_pct", "trimmed_error_code3_pct = 1.000")
+
+    def test_worst_error_that_is_no_code_fails(self):
+        self.failing("trimmed_corner_error_pct", "trimmed_corner_error_pct = 0.800")
+
+    def test_worst_peaking_that_is_no_code_fails(self):
+        self.failing("trimmed_peaking_db", "trimmed_peaking_db = 0.1000")
+
+    def test_missing_code_fails(self):
+        self.failing("trimmed_fc5_hz", None)
+
+    def test_fractional_trim_fails(self):
+        self.failing("trim_code", "trim_code = 4.5")
+
+    def test_error_line_fails(self):
+        self.failing("trimmed_residual_us", "ERROR: trim bench: trimmed: the deck stopped before its end")
+
+    def test_repeated_figure_fails(self):
+        self.failing("pick_predicted_unit_corner_hz", "trim_t = 0.8009")
+
+
+class DrawnBlocks(unittest.TestCase):
+    STOPBAND = [50.0, 42.0, 44.0, 45.0, 46.0, 47.0, 48.0, 49.0]
+
+    def runs(self, folder):
+        root = pathlib.Path(folder)
+        root.joinpath("commit").write_text("0000000\n")
+        for group, bench in (("ac", "response psr"), ("trim", "trim")):
+            root.joinpath(group).mkdir()
+            root.joinpath(group, "command").write_text(f"signoff sim sweeps/datasheet.toml -j 3 {bench} --corner tt\n")
+        for corner in datasheet.CORNERS:
+            run = root / "ac" / "spec" / "response" / f"{corner}_vin_ofs_0.0"
+            run.mkdir(parents=True)
+            copy_response(run)
+            trim = root / "trim" / "spec" / "trim" / corner
+            trim.mkdir(parents=True)
+            trim.joinpath("command.log").write_text(TRIM_LOG.read_text())
+        return root
+
+    def curves(self, run, lifts=(0.0,) * 8):
+        """Second-order curves of the case's corners, each held up to the case's stopband (plus its
+        lift) from 300 kHz to 2 MHz."""
+        lines = (run / "run.log").read_text().splitlines()
+        for code, corner in enumerate([39000, 19800, 13200, 10100, 8000, 6600, 5600, 4900]):
+            frequency = [100 * 10 ** (index / 100) for index in range(601)]
+            gain = [-0.02 + level for level in datasheet.second_order_db(frequency, corner)]
+            floor = -0.02 - self.STOPBAND[code] + lifts[code]
+            gain = [max(level, floor) if 300e3 <= value <= 2e6 else level for value, level in zip(frequency, gain)]
+            at = next(value for value, level in zip(frequency, gain) if level == floor and value >= 20 * corner)
+            with open(run / f"response_code{code}.dat", "w") as handle:
+                handle.write(" frequency vdb(vout)\n")
+                handle.writelines(f" {value:.10e} {level:.10e}\n" for value, level in zip(frequency, gain))
+            lines = [f"stop_max{code}           =  {floor - lifts[code]:e} at=  {at:e}" if line.startswith(f"stop_max{code} ")
+                     else line for line in lines]
+        stops = iter(self.STOPBAND)
+        lines = [f"stopband_db = {next(stops):.10e}" if line.startswith("stopband_db") else line for line in lines]
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+
+    def test_trim_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sheet = datasheet.Datasheet(self.runs(folder), folder)
+            sheet.trim()
+            block = sheet.blocks["trim table"]
+            self.assertIn("| tt | before | 12 | 1 | 39.00 | 19.80 | 13.20 | 10.10 | 8.00 | 6.60 | 5.60 | 4.90 | 2.50 | 0.060 |",
+                          block)
+            self.assertIn("| fast | after | 4 | 0.8009 | 39.20 | 19.70 | 13.20 | 9.95 | 8.04 | 6.70 | 5.75 | 5.04 | 2.00 | 0.258 |",
+                          block)
+            self.assertNotIn("outside the trim range", block)
+            self.assertTrue(pathlib.Path(folder, "trim.png").is_file())
+
+    def test_wanted_t_outside_the_range_is_said(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.runs(folder)
+            log = root / "trim" / "spec" / "trim" / "slow" / "command.log"
+            edited(TRIM_LOG, log.parent, "pick_wanted_t", "pick_wanted_t = 0.6900")
+            sheet = datasheet.Datasheet(root, folder)
+            sheet.trim()
+            self.assertIn("At slow the wanted t lies outside the trim range.", sheet.blocks["trim table"])
+
+    def test_response_at_another_trim_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.runs(folder)
+            run = root / "ac" / "spec" / "response" / "fast_vin_ofs_0.0"
+            edited(RESPONSE / "run.sp", run, ".param vdd=1.8 vin_ofs=0 code=0 trim=12",
+                   ".param vdd=1.8 vin_ofs=0 code=0 trim=4")
+            with self.assertRaises(ValueError):
+                datasheet.Datasheet(root, folder).trim()
+
+    def test_missing_trim_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.runs(folder)
+            (root / "trim" / "spec" / "trim" / "slow" / "command.log").unlink()
+            with self.assertRaises(FileNotFoundError):
+                datasheet.Datasheet(root, folder).trim()
+
+    def test_stopband_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.runs(folder)
+            for corner in datasheet.CORNERS:
+                self.curves(root / "ac" / "spec" / "response" / f"{corner}_vin_ofs_0.0")
+            sheet = datasheet.Datasheet(root, folder)
+            sheet.stopband()
+            block = sheet.blocks["stopband table"]
+            self.assertIn("| slow | least attenuation (dB) | 50.0 | 42.0 | 44.0 | 45.0 | 46.0 | 47.0 | 48.0 | 49.0 | 42.0 |",
+                          block)
+            self.assertIn("| tt | at (kHz) | 794 | 398 | 302 | 302 | 302 | 302 | 302 | 302 |  |", block)
+            self.assertTrue(pathlib.Path(folder, "stopband_tt.png").is_file())
+
+    def test_stopband_that_the_curve_does_not_show_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = self.runs(folder)
+            for corner in datasheet.CORNERS:
+                lifts = (0.0,) * 7 + ((0.5,) if corner == "fast" else (0.0,))
+                self.curves(root / "ac" / "spec" / "response" / f"{corner}_vin_ofs_0.0", lifts)
+            with self.assertRaises(ValueError):
+                datasheet.Datasheet(root, folder).stopband()
+
+
 if __name__ == "__main__":
     unittest.main()
