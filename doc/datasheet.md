@@ -168,7 +168,8 @@ The trim does not hold two things:
   range (the design failures note, section Code-to-corner trim).
 - res_high_po has a positive temperature coefficient and the MIM almost none, so from a trim at
   27 C the corner moves by about +2.9% at -40 C and -3.2% at 85 C. A one-point trim cannot follow
-  this drift. Half a step of the law (0.0125 in t) adds 0.9 to 1.8% of the corner over the range.
+  this drift. Half a step of the law (0.0125 in t) can add up to 0.9% of the corner at the top of
+  the range and 1.8% at the bottom.
 
 ## DC accuracy
 
