@@ -191,13 +191,6 @@ xsa3c sa3_2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 xmn foldn ngate X VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one quarter of the xd1 group, Iq = Ib/6
 xmp foldp pgate X pyd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; one third of the xe2 group, Iq = Ib/6
 
-* Z- LAG COMPENSATION
-* The chain returns the R1 current to ZN about 0.4 us late, which leaves tau/R1eff of capacitance
-* from N1 to VOUT and lifts the stopband. The current of this gate capacitor is conveyed with I_X,
-* so Z- also takes s C V(X) out of VOUT and cancels that capacitance to first order. What is left
-* is tau/R1eff from VOUT to ground, inside the C_S trim.
-xcx VSS X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; about 0.4 pF, sized for tt and slow on the extraction
-
 * FOLDS
 * foldp tracks pgate so that xmp and xe2 see the same VSD. In weak inversion at the fast
 * corner VSG is under 4 UT and any VSD difference shows up as V_XY.

@@ -212,7 +212,6 @@ set olpf_devices(olpf_ccii) {
   xsa3c    n      4    20  1 1  sa3_2   nbias   VSS     VSS
   xmn      nl    40     1  1 4  foldn   ngate   X       VSS
   xmp      pl    60     2  1 6  foldp   pgate   X       pyd
-  xcx      nl     7     7  1 1  VSS     X       VSS     VSS
   xbp1c    p      2   0.5  1 1  foldn   pbias   bp1_2   VDD
   xbp1a    p     13    15  1 1  bp1_2   pbias   bp1_1   VDD
   xbp1b    p     13    15  1 1  bp1_1   pbias   VDD     VDD
@@ -376,7 +375,7 @@ set olpf_rows(olpf_ccii) {
   {xe1a xpya xe1b xpyb xe1c xpyc}
   {xpka xe2a xmp xe2b xpkb xe2c xpkc}
   {xrefa xrefb xcbka xcbkb xcbkc xcbkd xcbke xcbkf xrefc xndc xfp xfg}
-  {xrcda xrcdb xrcdc xcbna xcbnb xcbnc xcbnd xcx}
+  {xrcda xrcdb xrcdc xcbna xcbnb xcbnc xcbnd}
   {xrcsa xrcsb xrcsc xrcsd xpdc xnsc xfn xfng xcbp}
   {xnd1a xnd1b xnd1c xnd2a xnd2b xnd2c xfngka xfngkb xfngkc}
   {xsn1a xsn1b xsn1c xsn2a xsn2b xsn2c xsn3a xsn3b xsn3c}
