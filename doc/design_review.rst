@@ -297,9 +297,11 @@ in ``signoff/pending`` under keys without a colon.
      - serious
      - Not mended. Four attempts are in the failures note. A split X stage, a transconductor on
        the voltage across R1 and a mix of the two each cut the Z- lag, but broke the Z+ match, alpha
-       or the headroom. A 0.4 pF gate capacitor on X is kept, since Z- then takes s C V(X) out of
-       VOUT and cancels part of C_b. It lifted codes 2 to 7 over 48 dB at tt and fast, but the
-       trimmed R1 and bias later took 3 to 5 dB back at codes 1 to 4, which is not traced.
+       or the headroom. A 0.4 pF gate capacitor on X, through which Z- takes s C V(X) out of VOUT
+       and cancels part of C_b, lifted codes 2 to 7 over 48 dB at tt and fast. It was taken out
+       again when the offset row missed with it in a CI run, which is most likely a new draw of
+       the mismatch but was not proven. The trimmed R1 and bias cost a further 3 to 5 dB at codes
+       1 to 4, which is not traced.
      - Rows ``stopband`` (at least 48 dB at every corner) and ``zn_delay`` (at most 0.15 us at slow),
        both on the pending list with their figures.
    * - 28

@@ -704,3 +704,21 @@ signoff/olpf_core.toml --only spec`, commit 550a8f6).
   --corner tt --at trim=0`, commit c1406c0), inside the plan's 15 uA.
 - Tuning ratio at any trim: 7.43 at TRIM 0 and 8.08 at TRIM 31 at tt (commit c1406c0), under the
   plan's 7.5 at TRIM 0, because R_z is not trimmed. It is on the pending list.
+
+### The gate capacitor on X taken out again
+
+In the CI run on a clean clone of commit 0e5bf64, with xcx and the trimmed R1 and bias, the
+specification's offset row missed: offset_sigma read 2.663 mV over its 30 samples against 2.5 mV.
+The same netlist read 2.477 mV over 60 samples (`signoff sim signoff/olpf.toml offset --corner tt
+--samples 60`, commit 0e5bf64), which puts samples 31 to 60 near 2.28 mV on their own. Without xcx
+and otherwise the same it read 2.098 mV over 30 samples (same command with `--samples 30`, on a
+scratch copy of 0e5bf64 with xcx removed), as the trim's own run did at commit c1406c0. xcx carries
+no DC current, so the rise is more likely a new draw of the mismatch, since every added device
+moves the draw of the devices after it, than a physical effect. That was not proven, and the row
+is the specification's, so xcx is out of the cells and the layout again. The stopband then reads
+as in the joined IP without xcx above. The real cure is margin in the offset itself: over the
+recorded runs the row read between 2.09 and 2.66 mV on the same design family, so a 30-sample
+figure sits within about 0.4 mV of its limit. The Z+ mirrors set most of it (the conveyor bench
+reads 1.67 nA sigma of Z+ error and 0.58 mV of V_XY over 30 samples at tt, `signoff sim
+signoff/olpf.toml ccii_dc --corner tt --at vin_ofs=0 --samples 30`, commit 0e5bf64), and their
+area is bounded by the loop delay that R_z cancels.
