@@ -14,9 +14,13 @@ figures appear here:
 - Tables and plots between the marks of `scripts/datasheet.py` are written by `make datasheet`,
   which runs `sweeps/datasheet.toml` (the benches of `signoff/olpf.toml` and two code-change
   benches) outside CI. Each one names its command and commit.
-- The other figures come from `signoff run` of the configurations in `signoff/` in the CI run on a
-  clean clone of commit 942851d, whose verdicts were SIGNOFF PASS, or from the run named beside
-  them.
+- The other figures come from the run named beside them.
+
+The last `make datasheet` ran at commit 83cb116, whose conveyor still carried a gate capacitor on X
+(xcx, about 0.4 pF). It was taken out again at commit 9913421 (design failures note, section Fast
+Z- path and the stopband), and the datasheet was not run again since. The capacitor carries no DC
+current and acts above the corner, so the tables stand for the design except where this text says
+otherwise: the stopband and the offset across the inductor.
 
 ## Pins
 
@@ -85,15 +89,16 @@ Above the corner the response first falls as a second order and then meets a flo
 100 kHz and 1 MHz. R1 puts the current of X into VOUT at once, and Z- takes it back out only after
 the lag of its mirrors, which it shares with the matched Z+ copy. VOUT therefore receives part of
 the R1 current, and the lag acts as a capacitance of about tau / R1eff across the inductor. The
-conveyor carries a gate capacitor on X (xcx, about 0.4 pF), whose current Z- conveys with the
-current of X. It cancels that capacitance to first order and leaves the same capacitance from VOUT
-to ground, where the C_S trim counts it. The cancellation is partial, so the floor remains.
+gate capacitor on X of the datasheet run (xcx) cancelled part of that capacitance, since Z-
+conveys its current with the current of X, and it is out of the design now.
 
 The stopband figure is the least attenuation against the 100 Hz gain from 20 times each code's
 corner up to 100 MHz, where the ideal second order gives 52 dB. The project's row asks for at least
 48 dB at every corner. It is met at codes 0, 6 and 7 and missed at codes 1 to 5 at tt, slow and
-fast. Code 1 is worst, with 42.3, 40.6 and 43.2 dB at a bump between 330 and 500 kHz, and code 5
-misses by 0.1 to 0.3 dB. Between 20 times its corner and 2 MHz, code 7 stands up to 24.5 dB over the
+fast in the datasheet run. Code 1 is worst there, with 42.3, 40.6 and 43.2 dB at a bump between
+330 and 500 kHz, and code 5 misses by 0.1 to 0.3 dB. Without xcx the stopband reads, codes 0 to 4 at
+tt, 50.72, 41.49, 40.34, 41.11 and 42.74 dB, with only code 0 over 48 dB (`signoff sim
+signoff/olpf.toml response --corner tt --at vin_ofs=0`, commit 9913421). Between 20 times its corner and 2 MHz, code 7 stands up to 24.5 dB over the
 ideal second order at tt (27.2 dB at slow). From 3 MHz up every code stays below -87 dB at the three
 corners. These figures are read from the curves of the run in the table. In a what-if on an earlier
 commit, an ideal copy of the R1 current lagged by 0.1 us in place of Z- lifted code 1 to 57.7 dB,
@@ -191,7 +196,9 @@ Sample sigma of the 30 mismatch samples of `signoff sim sweeps/datasheet.toml -j
 | settled VOUT - VIN without mismatch, worst corner and input DC | 1.62 mV | settle bench, CI run |
 
 The specification bounds the sigma of V(N1) - V(VOUT) at 2.5 mV, which the 2.66 mV of the table
-misses. VOUT - VIN carries the output
+misses. That run had xcx in the conveyor. Without it the same 30 samples read 2.10 mV (`signoff sim
+signoff/olpf.toml offset --corner tt --samples 30`, a copy of commit 0e5bf64 with xcx removed, the
+netlist of commit 9913421), and the CI run gives the row's figure. VOUT - VIN carries the output
 current mismatch of the OTA and of the Z- copy through the 447 kOhm input resistor, and the plan for
 it is 9 mV sigma. The same 30 seeds read 2.09 and 7.55 mV at commit eb35640, before the follower and
 the conveyor's drain pieces. Those add devices and so change the draw, and 30 samples leave about 13%
@@ -423,7 +430,7 @@ The testbench found three properties of the sequence that a user of olpf should 
 - The code change with mismatch at slow and fast, the stopped clock at slow and fast, and start-up
   with mismatch.
 - The stopband with a fast Z- path of its own, which is not built.
+- Every table at the final commit: `make datasheet` last ran with the gate capacitor on X.
 - The trim under mismatch, and a change of TRIM while the part runs (every whole-IP transient bench
   holds TRIM static at 12).
-- The trim at the crossings of the ranges, which `make crossings` runs and this datasheet does not
-  show.
+- The trim at the crossings of the ranges is in the crossings note, not here.
