@@ -53,72 +53,92 @@ olpf_ctrl through the stock OpenROAD flow on sky130hd.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff` is a sign-off. The tables below are `spec/table.md` of `signoff
-run` in the CI run on a clean clone of commit 942851d, whose last lines were SIGNOFF PASS for all
-three configurations. olpf_core is simulated from its Magic extraction (capacitance only) in every
-whole-IP bench, and the other cells from their schematics. The Status column of signoff reads "on
-the schematic" for every analog row, also where the core is extracted. `signoff/olpf_core.toml`
-judges the drawn core alone (DRC, LVS, extraction, the core's own rows and its planted fault).
-signoff's DRC checks no antenna rules, so the core's antennas are not checked. `signoff/pending`
-holds no row of the specification. It lists the parts of revision 3 of the plan that are not built
-yet (the stopband with a fast Z- path, the code-to-corner trim and the rest of the IP drawn). The
-datasheet (`doc/datasheet.md`) has the corner of every code at each corner, the model against the
-transistors, noise, rejection against frequency, start-up, the code-change step and the logic's
-figures.
+run` in the CI run on a clean clone of commit 3d403fa. Its verdicts were SIGNOFF PASS for
+`signoff/olpf_core.toml` and `signoff/olpf_crossings.toml`, and SIGNOFF OPEN for
+`signoff/olpf.toml`, whose two missed rows (`stopband` and `zn_delay`) are project rows on the
+pending list. Every row of the specification is met. olpf_core is simulated from its Magic
+extraction (capacitance only) in every whole-IP bench, and the other cells from their schematics.
+The Status column of signoff reads "on the schematic" for every analog row, also where the core is
+extracted. signoff's DRC checks no antenna rules, so the core's antennas are not checked.
+
+`signoff/pending` lists what is not met or not built: the stopband (no fast Z- path, four attempts
+in the failures note), the per-group R_z trim, the trim's plan figures at fast and at two crossings,
+the planted fault of a fast Z- path, the CI time, and the blocks of revision 4 that are not drawn.
+The datasheet (`doc/datasheet.md`) has the corner of every code before and after trim, the
+stopband, the model against the transistors, noise, rejection, start-up, the code-change step and
+the logic's figures.
 
 `signoff/olpf.toml`, at tt, slow and fast:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.794 |  | fast | 7.794 | 8.0425 | met on the schematic |
-| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.17474 | dB | slow vin_ofs=0.05 | 0 | 0.17474 | met on the schematic |
-| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 47.696 | dB | fast | 47.696 | 80.072 | met on the schematic |
-| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 58.062 | dB | fast | 58.062 | 67.404 | met on the schematic |
-| stretch goal for the rejection at 10 MHz | at least 50 | 58.062 | dB | fast | 58.062 | 67.404 | met on the schematic (stretch) |
-| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 2.2251 | mV | tt, sigma of 30 samples | 2.2251 | 2.2251 | met on the schematic |
-| settled supply current of the whole IP, taken from a transient | at most 40 | 9.5063 | uA | tt | 9.5063 | 9.5063 | met on the schematic |
-| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 | 0.3746 | % | fast | 0.3558 | 0.3746 | met on the schematic |
-| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 1.7013 | % | tt | 0.19299 | 1.7013 | met on the schematic |
-| whole IP with its logic from power-up: settled \|VOUT - VIN\| at DC, at both ends of the input DC range | at most 5 | 1.624 | mV | fast vin_ofs=0.05 | 0.486 | 1.624 | met on the schematic |
-| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -99.432 | deg | slow | -99.432 | -87.119 | met on the schematic |
-| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.486 | deg | slow | 87.486 | 88.026 | met on the schematic |
-| bias current within 5% of final after the supply reaches 90%, worst of a 1 us and a 1 ms ramp | at most 100 | 47.444 | us | tt | 6.0327 | 47.444 | met on the schematic |
+| -3 dB corner at code 0 over the corner at code 7 (extracted core) | at least 7 | 7.9315 |  | fast | 7.9315 | 8.1995 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.22153 | dB | slow vin_ofs=-0.05 | 0 | 0.22153 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code (extracted core) | at least 40 | 44.48 | dB | fast | 44.48 | 71.808 | met on the schematic |
+| supply to output rejection at 10 MHz, worst code (extracted core) | at least 40 | 52.146 | dB | fast | 52.146 | 62.562 | met on the schematic |
+| stretch goal for the rejection at 10 MHz | at least 50 | 52.146 | dB | fast | 52.146 | 62.562 | met on the schematic (stretch) |
+| untrimmed DC voltage across the active inductor under mismatch | at most 2.5 | 2.0978 | mV | tt, sigma of 30 samples | 2.0978 | 2.0978 | met on the schematic |
+| settled supply current of the whole IP, taken from a transient | at most 40 | 10.791 | uA | tt | 10.791 | 10.791 | met on the schematic |
+| largest error of the model -3 dB corner against the transistors over the eight codes | at most 10 | 0.4105 | % | fast | 0.351 | 0.4105 | met on the schematic |
+| largest deviation of the -3 dB corner from 40 kHz/(code+1) over the eight codes | at most 10 | 0.74285 | % | tt | 0.16862 | 0.74285 | met on the schematic |
+| whole IP with its logic from power-up: settled \|VOUT - VIN\| at DC, at both ends of the input DC range | at most 5 | 1.627 | mV | fast vin_ofs=0.05 | 0.4903 | 1.627 | met on the schematic |
+| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -101.34 | deg | slow | -101.34 | -87.768 | met on the schematic |
+| phase margin of the mid-rail buffer loop with its real load, worst code | at least 60 | 87.734 | deg | slow | 87.734 | 88.234 | met on the schematic |
+| bias current within 5% of final after the supply reaches 90%, worst of a 1 us and a 1 ms ramp | at most 100 | 17.479 | us | slow | 6.5714 | 17.479 | met on the schematic |
 | failures of the self-checking bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 6.041 | ns | tt | 6.041 | 6.041 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.086 | ns | tt | 0.086 | 0.086 | met |
-| codes 1 and 2 loaded through olpf_ctrl after start-up: step-response 50% times in the ratio of k, 3/2 | at most 15 | 0.52619 | % | fast vin_ofs=-0.05 | 0.13661 | 0.52619 | met on the schematic |
-| whole IP from a 1 us supply ramp: VOUT within 1 mV of its settled value, from the supply at 90%; plan 300 us | at most 1000 | 375.88 | us | slow vin_ofs=0.05 | 148.17 | 375.88 | met on the schematic |
-| whole IP from a 1 ms supply ramp: VOUT within 1 mV of its settled value, from the supply at 90% | at most 1000 | 225.78 | us | slow ramp=0.001 | 225.78 | 225.78 | met on the schematic |
-| larger VOUT excursion of the 0 to 7 and 7 to 0 changes at DC, CLK stopped after READY; plan 5 mV | at most 10 | 1.255 | mV | fast vin_ofs=0.05 | 0.0771 | 1.255 | met on the schematic |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 5.343 | ns | tt | 5.343 | 5.343 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.063 | ns | tt | 0.063 | 0.063 | met |
+| codes 1 and 2 loaded through olpf_ctrl after start-up: step-response 50% times in the ratio of k, 3/2 | at most 15 | 0.55837 | % | fast vin_ofs=0.05 | 0.040952 | 0.55837 | met on the schematic |
+| whole IP from a 1 us supply ramp: VOUT within 1 mV of its settled value, from the supply at 90%; plan 300 us | at most 1000 | 377.26 | us | slow vin_ofs=0.05 | 148.3 | 377.26 | met on the schematic |
+| whole IP from a 1 ms supply ramp: VOUT within 1 mV of its settled value, from the supply at 90% | at most 1000 | 227.8 | us | slow ramp=0.001 | 227.8 | 227.8 | met on the schematic |
+| larger VOUT excursion of the 0 to 7 and 7 to 0 changes at DC, CLK stopped after READY; plan 5 mV | at most 10 | 1.247 | mV | fast vin_ofs=0.05 | 0.0817 | 1.247 | met on the schematic |
 | least \|VDS\| - 4 UT over every non-diode CCII transistor for Y = VDD/2 +/- 0.1 V | at least 100 | 118.67 | mV | slow | 118.67 | 118.67 | met on the schematic |
 | systematic quiescent current of Z+ or Z- with I_X = 0, at the ends of the input DC range | at most 3 | 1.8373 | nA | fast vin_ofs=0.05 | 0.078172 | 1.8373 | met on the schematic |
 | Z- current gain error, \|alpha\|, at 100 Hz | at most 2 | 0.13808 | % | slow | 0.023832 | 0.13808 | met on the schematic |
 | worst switch Ron times group capacitance over TOP from 0.6 to 1.1 V | at most 0.5 | 0.29389 | us | slow | 0.039418 | 0.29389 | met on the schematic |
 | worst off-switch leakage into TOP at code 0 | at most 1 | 0.017752 | nA | fast | 0.0094334 | 0.017752 | met on the schematic |
 | systematic quiescent current of either OTA output, held at the ends of the input DC range | at most 3 | 0.32959 | nA | fast vin_ofs=0.05 | 0.038732 | 0.32959 | met on the schematic |
-| supply to output rejection at 100 kHz, worst code, at both ends of the input DC range (extracted core) | at least 40 | 53.273 | dB | slow vin_ofs=0.05 | 53.273 | 80.814 | met on the schematic |
-| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 34.617 | dB | fast | 34.617 | 37.958 | met on the schematic |
-| phase margin of the C_S hold-level follower with its real load, codes 0 and 7 | at least 60 | 69.71 | deg | fast | 69.71 | 90.869 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code, at both ends of the input DC range (extracted core) | at least 40 | 49.36 | dB | slow vin_ofs=0.05 | 49.36 | 72.215 | met on the schematic |
+| VMID rejection of VDD at 100 kHz inside the whole IP, worst code | at least 32 | 35.03 | dB | fast | 35.03 | 38.842 | met on the schematic |
+| phase margin of the C_S hold-level follower with its real load, codes 0 and 7 | at least 60 | 69.711 | deg | fast | 69.711 | 90.868 | met on the schematic |
+| worst code of \|fc - 40 kHz / k\| / (40 kHz / k) at the TRIM picked at 27 C and 1.8 V, judged at the corner; plan 4% | at most 5 | 4.185 | % | fast | 0.743 | 4.185 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst code, at the picked TRIM | at most 0.5 | 0.1837 | dB | slow | 0 | 0.1837 | met on the schematic |
+| largest change of one trim switch's resistance over the input range, against the least trim step of R or R1 | at most 10 | 9.3694 | % | slow | 2.6102 | 9.3694 | met on the schematic |
+| largest current out of the R or R1 string with both ends at one level, over the input range, switches open and closed | at most 1 | 0.088668 | nA | fast | 0.0192 | 0.088668 | met on the schematic |
+| largest Z- phase over angular frequency, 50 to 200 kHz, against I_X | at most 0.15 | 0.6331 | us | slow | 0.6331 | 0.6331 | missed on the schematic |
+| least attenuation from 20 times each code's corner up to 100 MHz, against the 100 Hz gain, printed once per code; the ideal second order gives 52 dB at 20 times the corner, which is the plan | at least 48 | 39.816 | dB | slow | 39.816 | 51.903 | missed on the schematic |
 
 `signoff/olpf_crossings.toml`, at ss and ff with 1.62 V, -40 C and low passives, the two worst
 crossings of the ranges for the supply rejection (the other crossings are in `doc/crossings.md`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| supply to output rejection at 100 kHz, worst code, over the input DC range (extracted core) | at least 40 | 45.711 | dB | slow_fast_passives vin_ofs=0.05 | 45.711 | 74.961 | met on the schematic |
-| supply to output rejection at 10 MHz, worst code, over the input DC range (extracted core) | at least 40 | 56.685 | dB | slow_fast_passives vin_ofs=0.0 | 56.685 | 65.322 | met on the schematic |
-| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.18603 | dB | slow_fast_passives vin_ofs=0.05 | 0.070074 | 0.18603 | met on the schematic |
-| -3 dB corner at code 0 over the corner at code 7, over the input DC range (extracted core) | at least 7 | 7.9692 |  | fast_cold_low_supply vin_ofs=-0.05 | 7.9692 | 8.0881 | met on the schematic |
-| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -103.45 | deg | slow_fast_passives vin_ofs=-0.05 | -103.45 | -96.238 | met on the schematic |
+| supply to output rejection at 100 kHz, worst code, over the input DC range (extracted core) | at least 40 | 42.962 | dB | slow_fast_passives vin_ofs=0.05 | 42.962 | 69.032 | met on the schematic |
+| supply to output rejection at 10 MHz, worst code, over the input DC range (extracted core) | at least 40 | 51.453 | dB | slow_fast_passives vin_ofs=-0.05 | 51.453 | 60.416 | met on the schematic |
+| largest passband gain over the 100 Hz gain, worst of the eight codes, over the input DC range | at most 1 | 0.23323 | dB | slow_fast_passives vin_ofs=-0.05 | 0.07752 | 0.23323 | met on the schematic |
+| -3 dB corner at code 0 over the corner at code 7, over the input DC range (extracted core) | at least 7 | 8.101 |  | fast_cold_low_supply vin_ofs=0.0 | 8.101 | 8.2333 | met on the schematic |
+| phase of VOUT/VIN at each code's -3 dB corner, printed once per code; a stable pole pair reads near -90, an unstable one near +90 | at least -135, at most -45 | -106.15 | deg | slow_fast_passives vin_ofs=-0.05 | -106.15 | -96.616 | met on the schematic |
+
+`signoff/olpf_core.toml`, the drawn core alone (DRC, LVS and extraction passed, core area
+816,760 um2):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase of V(N1)/I for a current into N1 at 40 kHz/(code + 1), every code, with VMID and VOUT held at VDD/2 (extracted core) | at least 85, at most 95 | 94.863 | deg | slow | 90.234 | 94.863 | met |
+| capacitance at VC at code 0 less one unit (code 1 less code 0): the parasitic that the fixed unit's trim has not taken out | at least -0.1, at most 0.1 | 0.0096 | pF | tt | 0.0096 | 0.0096 | met |
 
 ## CI
 
-`.ci/run` took 1106 s on 8 cores on a clean clone of commit 942851d (set-up, layout, the three
-configurations with their planted faults, and the own tests), under the 25 minutes that we allow.
-Memory in use on the machine peaked at 5.2 GiB (5,372 MiB), sampled every 2 s with `free -m` against 0.38 GiB
-before the run, under the 12 GB that we allow. Each AC bench steps one IP through the eight codes,
-so an ngspice run holds about 0.3 GB, the model bench about 0.45 GB and the OpenROAD flow of
-olpf_ctrl about 0.6 GB.
+`.ci/run` took 1685 s (28.1 minutes) on 8 cores on a clean clone of commit 3d403fa (set-up, layout,
+the three configurations with their planted faults, and the own tests). That is over the 25 minutes
+that we allow, and the pending list says so. `signoff/olpf.toml` took 784 s for its rows and 553 s
+for its four planted faults. The trim bench runs two whole-IP AC sweeps one after the other at each
+corner, and its planted fault reruns it at every corner, while the bus fault still reruns the whole
+settle transient at every corner and input level. Memory in use on the machine peaked at 6.1 GiB
+(6,252 MiB), sampled every 2 s with `free -m` against 0.41 GiB before the run, under the 12 GB
+that we allow. Each AC bench steps one IP through the eight codes, so an ngspice run holds about
+0.3 GB, the model bench about 0.45 GB and the OpenROAD flow of olpf_ctrl about 0.6 GB.
 
 ## Use
 
@@ -172,8 +192,9 @@ The project needs these tools on the machine, and `make setup` stops if one is m
   `$FLOW_HOME`, for olpf_ctrl's flow. The kit's sky130_fd_sc_hd Liberty stops at 1.95 V, so its ff
   views at 1.95 V (-40 C and 100 C) stand in for the 1.98 V top of the supply range. At ff, -40 C
   the hold slack reads 0.184 ns at 1.65 V, 0.139 ns at 1.76 V and 0.086 ns at 1.95 V, flattening as
-  the supply rises, so the last 30 mV should cost about 0.01 ns. This is an extrapolation, not a
-  timing run at 1.98 V.
+  the supply rises, so the last 30 mV should cost about 0.01 ns (flow at commit a947cae). With TRIM
+  in olpf_ctrl the worst hold slack reads 0.063 ns at 1.95 V (CI run of 3d403fa). This is an
+  extrapolation, not a timing run at 1.98 V.
 - Python 3 with numpy and matplotlib, which `make setup` installs with pip, or from apt where the
   system Python refuses pip, for the model and the datasheet.
 
