@@ -6,7 +6,9 @@ the requirements. One more case came out of simulation when the first circuits w
 first cut, the drawn core and revisions 2 and 3 of the plan were reviewed again. Each case is kept
 below with its severity, the fix, and the test or run that covers it. Rows are those of
 ``signoff/olpf.toml`` unless another configuration is named, and own tests are named as ``make
-test`` prints them. Figures named "CI run" come from the CI run on a clean clone of commit 942851d.
+test`` prints them. Figures named "CI run" come from the CI run on a clean clone of commit 942851d,
+and those of findings 27, 34, 35, 37, 39 and 40 from the runs they name, the last CI run being that
+of commit 3d403fa.
 
 First review
 ------------
@@ -385,7 +387,9 @@ in ``signoff/pending`` under keys without a colon.
      - serious
      - Crossings in their own configuration with the AC benches only, one whole-IP transient per
        corner and input level, the 1 ms ramp at slow only.
-     - CI's time and peak memory in the README. 1106 s and 5.2 GiB for the three configurations.
+     - CI's time and peak memory in the README. 1106 s and 5.2 GiB for the three configurations at
+       commit 942851d. With the trim bench and its fault the CI run of commit 3d403fa took 1685 s
+       and 6.1 GiB, over the 25 minutes, which the pending list keeps (key ``ci_time``).
    * - 38
      - The C_L groups carry the OTA offset into a code step.
      - minor
