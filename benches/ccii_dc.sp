@@ -55,7 +55,7 @@ print zp_phase_deg zp_mag zn_phase_deg
 
 * Z- DELAY
 * The Z- lag is read as phase over angular frequency at 50, 100, 150 and 200 kHz, and the largest
-* magnitude is printed, so a lead counts as much as a lag.
+* magnitude is printed, so a phase advance counts as much as a lag.
 ac lin 4 50k 200k
 let zn_lag = cph(-i(vzn) / i(vx)) / (2 * pi * frequency)
 let zn_delay_us = 1e6 * vecmax(abs(real(zn_lag)))
