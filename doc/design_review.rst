@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan went through two reviews before design work, each working concrete cases by hand against
-the requirements. One more case came out of simulation when the first circuits were joined, and the
-first cut, the drawn core and revisions 2 and 3 of the plan were reviewed again. Each case is kept
-below with its severity, the fix, and the test or run that covers it. Rows are those of
-``signoff/olpf.toml`` unless another configuration is named, and own tests are named as ``make
-test`` prints them. Figures named "CI run" come from the CI run on a clean clone of commit 942851d,
-and those of findings 27, 34, 35, 37, 39 and 40 from the runs they name, the last CI run being that
-of commit 3d403fa.
+the requirements. Two more cases came out of simulation, one when the first circuits were joined and
+one when the logic was started without a reset, and the first cut, the drawn core and revisions 2
+and 3 of the plan were reviewed again. Each case is kept below with its severity, the fix, and the
+test or run that covers it. Rows are those of ``signoff/olpf.toml`` unless another configuration is
+named, and own tests are named as ``make test`` prints them. Figures named "CI run" come from the CI
+run on a clean clone of commit 942851d, and those of findings 27, 34, 35, 37, 39 and 40 from the
+runs they name, the last CI run being that of commit 3d403fa.
 
 First review
 ------------
@@ -158,6 +158,12 @@ Found in simulation
      - serious
      - The Z+ path and the OTA are held near 0.1 to 0.15 us together at tt.
      - Row ``corner_accuracy`` at tt. ``ota_dc`` and ``ccii_dc`` print each block's delay.
+   * - 4
+     - Without RST_N at power-up, olpf_ctrl can raise READY with a group connected and held.
+     - serious
+     - None in the RTL, whose READY compares the pins with the applied setting; RST_N is held low at
+       power-up.
+     - Not covered: every logic bench asserts RST_N.
 
 Review of the first cut and of revision 2
 -----------------------------------------

@@ -157,9 +157,11 @@ applies code 0 and TRIM = 12 (t = 1).
 TRIM scales R, R1 and the core's bias resistor by t = 0.70 + 0.025 TRIM, so every code's corner
 moves by 1/t while Q holds by ratio. The production trim is the `trim` bench: the whole IP is
 measured at 27 C and 1.8 V at TRIM = 12, the mean of k times the corner over codes 1 to 7 gives the
-t that brings it to 40 kHz, and the nearest TRIM is taken. The datasheet gives the figures. After power-up or a
-reset, CLK must run until READY is high. VOUT settles within 1 mV within 400 us of power-up at tt,
-slow and fast (the settle bench).
+t that brings it to 40 kHz, and the nearest TRIM is taken. The datasheet gives the figures. RST_N
+must be held low while the supply comes up, and after any supply loss that can upset the flops.
+After its release, CLK must run until READY is high. VOUT settles within 1 mV within 400 us of
+power-up at tt, slow and fast, with code 1 applied at the reset release (the settle bench). A higher
+code settles more slowly, and with code 7 from power-up the 400 us is missed at tt and slow.
 
 Other targets:
 

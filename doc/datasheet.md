@@ -31,12 +31,13 @@ now. That capacitor carries no DC current and acts above the corner.
 | CODE[2:0] | input | corner code, k = CODE + 1 |
 | TRIM[4:0] | input | static corner trim, t = 0.70 + 0.025 TRIM, reset 12 |
 | CLK | input | 0.1 to 10 MHz while a code is applied; may stop once READY is high |
-| RST_N | input | asynchronous reset, active low, gives code 0 and TRIM 12 |
+| RST_N | input | asynchronous reset, active low, gives code 0 and TRIM 12; held low at power-up |
 | READY | output | high when CODE and TRIM are applied; falls without a clock edge when CODE or TRIM differs |
 
-A controller clocks CLK until READY is high and may then stop it. READY falls as soon as CODE or
-TRIM differs from what is applied, and rises once the two-step sequence has applied both, so CLK is
-restarted whenever READY falls. After a reset release CLK must run until READY is high.
+Hold RST_N low while the supply comes up. A controller clocks CLK until READY is high and may
+then stop it. READY falls as soon as CODE or TRIM differs from what is applied, and rises once the
+two-step sequence has applied both, so CLK is restarted whenever READY falls. After a reset release
+CLK must run until READY is high.
 
 ## Corner against code
 
@@ -269,11 +270,11 @@ Small-signal .noise at tt from `signoff sim sweeps/datasheet.toml -j 7 model --c
 
 ## Start-up
 
-The settle bench powers the whole IP up from a 1 us supply ramp with olpf_ctrl in d_cosim, and
-waits until VOUT has stayed within 1 mV of its settled value before it loads any code. At power-up
-the supply filter of the mid-rail divider is charged through a bypass of most of its resistor
-string, which the bias ends once it runs. The start-up time runs from the supply at 90% to the last
-exit of VOUT from a 1 mV band around its settled value.
+The settle bench powers the whole IP up from a 1 us supply ramp with olpf_ctrl in d_cosim and code 1
+applied at the reset release, and waits until VOUT has stayed within 1 mV of its settled value
+before it loads any code. At power-up the supply filter of the mid-rail divider is charged through a
+bypass of most of its resistor string, which the bias ends once it runs. The start-up time runs from
+the supply at 90% to the last exit of VOUT from a 1 mV band around its settled value.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -287,6 +288,9 @@ exit of VOUT from a 1 mV band around its settled value.
 From the settle and startup benches of the CI run on a clean clone of commit 942851d, at vin_ofs =
 -50, 0 and +50 mV (the code step and the settled error at the two ends only). The 1 ms ramp runs at
 slow alone to keep CI's time.
+
+A higher code settles more slowly, and with code 7 from power-up a start-up of 400 us is missed at
+tt and slow.
 
 The slowest part at slow is no longer the supply filter, whose tap is within 1 mV 79 us after
 power-up (425 us without the fast charge), but the conveyor's internal bias lines, which charge
@@ -417,7 +421,7 @@ The testbench found three properties of the sequence that a user of olpf should 
   sequence has checked the code again.
 - Reset is asserted asynchronously and opens CONN and closes HOLD of every connected group in the
   same instant, so break before make is not kept at the assertion of reset. CONN and HOLD of a
-  group are never high together in the RTL.
+  group are never high together in the RTL once it has been reset.
 
 ## Not characterised yet
 
