@@ -140,6 +140,11 @@ settle transient at every corner and input level. Memory in use on the machine p
 that we allow. Each AC bench steps one IP through the eight codes, so an ngspice run holds about
 0.3 GB, the model bench about 0.45 GB and the OpenROAD flow of olpf_ctrl about 0.6 GB.
 
+The last CI run, on a clean clone of commit 9fc8c2e with documents alone changed since 3d403fa, gave
+the same verdicts but took 3247 s (54.1 minutes): `signoff/olpf.toml` took 1411 s for its rows and
+1067 s for its faults, about twice as long as before with the same circuits and benches. The cause
+is not traced. Memory in use peaked at 6,063 MiB, sampled as above, against 334 MiB before the run.
+
 ## Use
 
 Two commands do all set-up on a fresh machine of this kind:
