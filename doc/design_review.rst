@@ -273,9 +273,9 @@ Review of the drawn core and of revision 3
 
 The drawn core was reviewed against a clean-clone CI run of commit 5758632 and against response and
 rejection runs with the extracted core at eight further crossings. Revision 3 of the plan was then
-reviewed by arithmetic. Findings 26 to 33 are the first review's and 34 to 41 the second's. The
-stopband (27, 39) and the trim (34, 35, 40) change the core again and are not built yet. They stand
-in ``signoff/pending`` under keys without a colon.
+reviewed by arithmetic. Findings 26 to 33 are the first review's and 34 to 41 the second's. The trim
+(34, 35, 40) is built but for the per-group R_z trim, and the stopband (27, 39) is not mended, since
+no fast Z- path is built. What is not built or not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

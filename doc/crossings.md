@@ -152,16 +152,19 @@ the row off the pending list (commit 3a2beff). The psr_10m, peaking and tuning_r
 commit e8d6524 give the worst over the three input points, and the phase at each code's corner lies
 between -103.3 and -96.2 deg.
 
-With the C_S hold-level follower in the IP, the CI run on a clean clone of commit 942851d gives,
-from the same configuration:
+With the C_S hold-level follower and the trimmed R and R1 (TRIM at 12) in the IP, the CI run on a
+clean clone of commit 9fc8c2e gives, from the same configuration (worst code, and the tuning ratio
+the least over the input levels):
 
 | corner | psr_100k_db at -50 / 0 / +50 mV | psr_10m_db | peaking_db | tuning_ratio |
 |---|---|---|---|---|
-| slow_fast_passives | 47.5 / 47.1 / 45.7 | 56.7 | 0.19 | 8.09 |
-| fast_cold_low_supply | 48.4 / 48.2 / 47.8 | 58.0 | 0.09 | 7.97 |
+| slow_fast_passives | 44.8 / 44.4 / 43.0 | 51.5 | 0.23 | 8.22 |
+| fast_cold_low_supply | 45.3 / 45.2 / 44.8 | 52.1 | 0.13 | 8.10 |
 
-The block benches of the first table have not been run again at the crossings since the conveyor's
-drain pieces, the mid-rail fast charge and the follower went in.
+Before the trimmed resistors, the CI run of commit 942851d read 45.7 dB at slow_fast_passives and
+47.8 dB at fast_cold_low_supply for the worst psr_100k. The other six crossings have not been run
+again for rejection and response since the trimmed resistors went in, and the block benches of the
+first table not since the conveyor's drain pieces, the mid-rail fast charge and the follower.
 
 ## Trim at the crossings
 

@@ -79,9 +79,9 @@ From `signoff sim sweeps/datasheet.toml -j 7 model --corner tt,slow,fast` at com
 
 The corner follows the RC product of the resistors and MIM capacitors, so away from tt it is
 brought back by TRIM (see Corner trim). The specification's corner row applies at tt, where TRIM
-stays at 12 (1.70% worst code in the CI run). In the CI run the passband
-peaking stays under 0.18 dB at every code, corner and input DC level, and the phase at each code's
-corner lies between -99.4 and -87.1 deg.
+stays at 12 (0.74% worst code in the CI run of commit 9fc8c2e). In the same run the passband
+peaking is at most 0.22 dB at every code, corner and input DC level, and the phase at each code's
+corner lies between -101.3 and -87.8 deg.
 
 ## Stopband
 
@@ -190,7 +190,7 @@ Sample sigma of the 30 mismatch samples of `signoff sim sweeps/datasheet.toml -j
 |---|---|---|
 | V(N1) - V(VOUT), sigma on the schematic, tt / slow / fast | 1.94 / 1.72 / 2.14 mV | offset bench with `--schematic --samples 30` at commit 84307c9, outside CI, before the pbias decaps and the conveyor's drain pieces |
 | VOUT - VIN, sigma on the schematic, tt / slow / fast | 6.92 / 6.25 / 7.44 mV | as above |
-| settled VOUT - VIN without mismatch, worst corner and input DC | 1.62 mV | settle bench, CI run |
+| settled VOUT - VIN without mismatch, worst corner and input DC | 1.63 mV | settle bench, CI run of commit 9fc8c2e |
 
 The specification bounds the sigma of V(N1) - V(VOUT) at 2.5 mV. The table's 2.10 mV leaves
 0.4 mV, and with xcx in the conveyor the same 30 seeds read 2.66 mV (commit 83cb116), so the margin
@@ -231,14 +231,16 @@ specification bounds.
 ### At the crossings
 
 signoff/olpf_crossings.toml judges response and psr at the two worst crossings of the ranges, ss and
-ff at 1.62 V and -40 C, both with low passives, at vin_ofs = -50, 0 and +50 mV. In the CI run:
+ff at 1.62 V and -40 C, both with low passives, at vin_ofs = -50, 0 and +50 mV. In the CI run of
+commit 9fc8c2e, worst code, with the tuning ratio the least over the input levels:
 
 | corner | psr_100k at -50 / 0 / +50 mV (dB) | psr_10m (dB) | peaking (dB) | tuning ratio |
 |---|---|---|---|---|
-| slow_fast_passives | 47.5 / 47.1 / 45.7 | 56.7 | 0.19 | 8.09 |
-| fast_cold_low_supply | 48.4 / 48.2 / 47.8 | 58.0 | 0.09 | 7.97 |
+| slow_fast_passives | 44.8 / 44.4 / 43.0 | 51.5 | 0.23 | 8.22 |
+| fast_cold_low_supply | 45.3 / 45.2 / 44.8 | 52.1 | 0.13 | 8.10 |
 
-The other six crossings are in the crossings note, with the least psr_100k at 46.5 dB.
+The other six crossings are in the crossings note, where rejection and response were last run
+before the trimmed resistors went in, with the least psr_100k at 46.5 dB then.
 
 ## Supply current
 
@@ -278,14 +280,14 @@ the supply at 90% to the last exit of VOUT from a 1 mV band around its settled v
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| start-up from a 1 us ramp, worst input level (us) | 220 | 376 | 152 |
-| start-up from a 1 ms ramp (us) | not run | 226 | not run |
-| bias current within 5%, worst ramp (us) | 47.4 | 17.0 | 6.0 |
-| code 1 to 2 through the logic, k ratio error, worst input level (%) | 0.35 | 0.15 | 0.53 |
-| code step 0 to 7 and 7 to 0, worst input end (mV) | 0.64 | 0.13 | 1.25 |
-| settled VOUT - VIN, worst input end (mV) | 0.97 | 0.76 | 1.62 |
+| start-up from a 1 us ramp, worst input level (us) | 220 | 377 | 153 |
+| start-up from a 1 ms ramp (us) | not run | 228 | not run |
+| bias current within 5%, worst ramp (us) | 10.3 | 17.5 | 6.6 |
+| code 1 to 2 through the logic, k ratio error, worst input level (%) | 0.28 | 0.04 | 0.56 |
+| code step 0 to 7 and 7 to 0, worst input end (mV) | 0.66 | 0.14 | 1.25 |
+| settled VOUT - VIN, worst input end (mV) | 0.97 | 0.76 | 1.63 |
 
-From the settle and startup benches of the CI run on a clean clone of commit 942851d, at vin_ofs =
+From the settle and startup benches of the CI run on a clean clone of commit 9fc8c2e, at vin_ofs =
 -50, 0 and +50 mV (the code step and the settled error at the two ends only). The 1 ms ramp runs at
 slow alone to keep CI's time.
 
@@ -343,7 +345,7 @@ sample. The plan budgets 4 mV of sigma for the follower's and the
 OTA's offsets together.
 
 The follower cannot track in-band signal. Its unity-gain frequency with all seven units held is
-11 to 21 kHz (follow_loop bench, CI run), and a group floats for one CLK period between break and make. With a 10 kHz, 100 mVpp
+11 to 21 kHz (follow_loop bench, CI run of commit 9fc8c2e), and a group floats for one CLK period between break and make. With a 10 kHz, 100 mVpp
 input and CLK at 1 MHz, the held groups lagged VOUT by 23.9 mV at the make, and the 0 to 7 change
 moved VOUT by -20.8 mV, against 7/8 of that lag (-20.9 mV). The 7 to 0 change moved VOUT by 1.9 mV.
 These come from `signoff sim sweeps/datasheet.toml -j 3 settle_step_signal --corner tt` at commit
@@ -377,7 +379,7 @@ at every step of a sequence.
 
 ![olpf_core layout](plots/olpf_core_layout.png)
 
-The core covers 532,035 um2 (`signoff run signoff/olpf_core.toml`, CI run). The C_L bank sits on
+The core covers 816,760 um2 (`signoff run signoff/olpf_core.toml`, CI run of commit 9fc8c2e). The C_L bank sits on
 top as a common-centroid array with a ring of dummy units and R_z beside each unit. The transistor
 rows below carry the CCII, the OTA and R1, with the Z+ and Z- copy pairs, the OTA input pair and its
 output mirrors interdigitated with dummies. VDD reaches N1 through 4.1 fF, VC through 2.6 fF and VOUT
@@ -390,28 +392,29 @@ the core's antennas are not checked.
 
 ## Logic
 
-olpf_ctrl goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`, about 30 cells on a
-60 x 60 um die) with CLK constrained at 10 MHz, the fastest clock that olpf accepts.
+olpf_ctrl goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`, 178 cells, 45 of them
+flops, on a 70 x 70 um die) with CLK constrained at 10 MHz, the fastest clock that olpf accepts.
 
 | figure | value |
 |---|---|
 | routing and antenna violations after detailed routing | 0 |
-| worst setup slack, 5% derate, ss -40 C 1.60 V and ff 1.95 V at -40 C and 100 C | 6.041 ns (ss, CODE to READY) |
-| worst hold slack, the same corners | 0.086 ns (ff, -40 C, RST_N removal) |
-| supply current at a 1 MHz CLK, code static, tt Liberty, 1.8 V | 0.882 uA |
-| self-checking testbench, checks and failures | 22,270 checks, 0 failures |
+| worst setup slack, 5% derate, ss -40 C 1.60 V and ff 1.95 V at -40 C and 100 C | 5.343 ns (ss, TRIM to READY) |
+| worst hold slack, the same corners | 0.063 ns (ff, -40 C, RST_N removal) |
+| supply current at a 1 MHz CLK, code static, tt Liberty, 1.8 V | 1.867 uA |
+| self-checking testbench, checks and failures | 32,321 checks, 0 failures |
 
 The figures come from the logic and flow benches of `signoff run signoff/olpf.toml` in the CI run of
-commit 942851d. The flow alone takes about 80 s on two cores (`signoff sim signoff/olpf.toml flow`).
-READY compares the CODE pins with the applied code without a clock, and that path has a budget of
-its own, 10 ns, in the flow's constraints. The kit's Liberty stops at 1.95 V, and its ff views there
-stand in for the 1.98 V top of the supply range. At ff, -40 C the hold slack reads 0.184 ns at
-1.65 V, 0.139 ns at 1.76 V and 0.086 ns at 1.95 V (`bash flow/run.sh` and flow/timing.tcl with the
-1v65 and 1v76 views at commit a947cae), so the last 30 mV should cost about 0.01 ns.
+commit 9fc8c2e. The flow alone takes about 80 s on two cores (`signoff sim signoff/olpf.toml flow`).
+READY compares the CODE and TRIM pins with the applied setting without a clock, and that path has a
+budget of its own, 10 ns, in the flow's constraints. The kit's Liberty stops at 1.95 V, and its ff
+views there stand in for the 1.98 V top of the supply range. At ff, -40 C the hold slack reads 0.184
+ns at 1.65 V, 0.139 ns at 1.76 V and 0.086 ns at 1.95 V (`bash flow/run.sh` and flow/timing.tcl with
+the 1v65 and 1v76 views at commit a947cae), so the last 30 mV should cost about 0.01 ns.
 
 The supply current is the total power of OpenROAD's report on the routed design with its RC
-extraction, divided by 1.8 V. About two thirds of it is the clock power of the flops and one third
-the clock tree. With 10% activity on every input it reads 1.83 uA (commit d898f45).
+extraction, divided by 1.8 V. In that run 54% of it is the clock power of the flops and 46% the
+clock tree. With 10% activity on every input it read 1.83 uA at commit d898f45, before TRIM was
+added.
 
 The testbench found three properties of the sequence that a user of olpf should know:
 
