@@ -344,12 +344,13 @@ at commit 83cb116 (`make datasheet`), read from follow_lag_mv, step_0_7_mv and s
 sample. The plan budgets 4 mV of sigma for the follower's and the
 OTA's offsets together.
 
-The follower cannot track in-band signal. Its unity-gain frequency with all seven units held is
-11 to 21 kHz (follow_loop bench, CI run of commit 9fc8c2e), and a group floats for one CLK period between break and make. With a 10 kHz, 100 mVpp
-input and CLK at 1 MHz, the held groups lagged VOUT by 23.9 mV at the make, and the 0 to 7 change
-moved VOUT by -20.8 mV, against 7/8 of that lag (-20.9 mV). The 7 to 0 change moved VOUT by 1.9 mV.
-These come from `signoff sim sweeps/datasheet.toml -j 3 settle_step_signal --corner tt` at commit
-83cb116. A controller that wants a clean change should make it while the input is quiet.
+The follower cannot track in-band signal. Its unity-gain frequency with all seven units held is 11
+to 21 kHz (follow_loop bench, CI run of commit 9fc8c2e), and a group floats for one CLK period
+between break and make. With a 10 kHz, 100 mVpp input and CLK at 1 MHz, the held groups lagged VOUT
+by 23.9 mV at the make, and the 0 to 7 change moved VOUT by -20.8 mV, against 7/8 of that lag (-20.9
+mV). The 7 to 0 change moved VOUT by 1.9 mV. These come from `signoff sim sweeps/datasheet.toml -j 3
+settle_step_signal --corner tt` at commit 83cb116. A controller that wants a clean change should
+make it while the input is quiet.
 
 ### Clock stopped during a change
 
@@ -379,16 +380,16 @@ at every step of a sequence.
 
 ![olpf_core layout](plots/olpf_core_layout.png)
 
-The core covers 816,760 um2 (`signoff run signoff/olpf_core.toml`, CI run of commit 9fc8c2e). The C_L bank sits on
-top as a common-centroid array with a ring of dummy units and R_z beside each unit. The transistor
-rows below carry the CCII, the OTA and R1, with the Z+ and Z- copy pairs, the OTA input pair and its
-output mirrors interdigitated with dummies. VDD reaches N1 through 4.1 fF, VC through 2.6 fF and VOUT
-through 1.8 fF in the extraction of the `make datasheet` run at commit 0959384 (the follower's input,
-which is not drawn, adds its own share at VOUT). Magic extracts metal4 over metal3 under every MIM
-top plate, about 0.58 pF a unit in a bank extraction while the core was drawn, which we take as it
-stands because the trims come from the same extraction. signoff's DRC checks no antenna rules, so
-the core's antennas are not checked.
-`make layout_plot` redraws the plot, and `make datasheet` calls it.
+The core covers 816,760 um2 (`signoff run signoff/olpf_core.toml`, CI run of commit 9fc8c2e). The
+C_L bank sits on top as a common-centroid array with a ring of dummy units and R_z beside each unit.
+The transistor rows below carry the CCII, the OTA and R1 with its row of trim switches, with the Z+
+and Z- copy pairs, the OTA input pair and its output mirrors interdigitated with dummies. VDD
+reaches N1 through 4.1 fF, VC through 2.6 fF and VOUT through 1.8 fF in the extraction of the `make
+datasheet` run at commit 0959384 (the follower's input, which is not drawn, adds its own share at
+VOUT). Magic extracts metal4 over metal3 under every MIM top plate, about 0.58 pF a unit in a bank
+extraction while the core was drawn, which we take as it stands because the trims come from the same
+extraction. signoff's DRC checks no antenna rules, so the core's antennas are not checked. `make
+layout_plot` redraws the plot, and `make datasheet` calls it.
 
 ## Logic
 
